@@ -1,0 +1,39 @@
+"""Settle bench figures"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def figures(waves):
+    """SENSE below and above its final value after the recharge, referred to the cathode."""
+    time, cat, sense = waves["time"], waves["v(cat)"], waves["v(sense)"]
+    released = measure.crossing(time, waves["v(hold)"], 0.5, "fall")
+    final_cat, final_sense = cat[-1], sense[-1]
+    if final_cat < 1.0:
+        raise MeasureError(f"CAT ends at {final_cat:.3g} V, not recharged")
+    ratio = final_sense / final_cat
+    if not 0.1 < ratio < 0.9:
+        raise MeasureError(f"divider ratio {ratio:.3g} is not plausible")
+    lowest = measure.minimum(time, sense, start=released)
+    highest = measure.maximum(time, sense, start=released)
+    return {
+        "undershoot_mv": (final_sense - lowest) / ratio * 1e3,
+        "overshoot_mv": (highest - final_sense) / ratio * 1e3,
+        "ratio": ratio,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / 'settle.txt'}", flush=True)
+    for name, value in figures(measure.load(folder / "settle.txt")).items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.run(main)

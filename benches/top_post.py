@@ -1,0 +1,47 @@
+"""Top bench figures"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import measure  # noqa: E402
+import stress  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BITS = 8
+
+
+def logic(volts, rail, name):
+    """A settled logic level: below 20% or above 80% of the rail."""
+    if volts > 0.8 * rail:
+        return 1
+    if volts < 0.2 * rail:
+        return 0
+    raise MeasureError(f"{name} sits at {volts:.3g} V, between logic levels")
+
+
+def figures(waves):
+    rail = float(waves["vdd12"][-1])
+    count = sum(logic(waves[f"count{bit}"][-1], rail, f"count{bit}") << bit for bit in range(BITS))
+    time = waves["time"]
+    tests = measure.crossings(time, waves["test"], rail / 2, "rise")
+    pulses = measure.crossings(time, waves["pulse"], rail / 2, "rise")
+    return {
+        "counted": float(count),
+        "done": float(logic(waves["done"][-1], rail, "done")),
+        "passed": float(logic(waves["pass"][-1], rail, "pass")),
+        "injections": float(tests.size),
+        "pulses": float(pulses.size),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / 'top.raw'}", flush=True)
+    for name, value in figures(stress.read_raw(folder / "top.raw")).items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.run(main)

@@ -1,0 +1,64 @@
+"""Wake bench figures"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+import measure  # noqa: E402
+import stress  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from quench_post import branch  # noqa: E402
+
+SLEEP_SOURCES = ("xsupply.vsource_33", "xsupply.vsource_12")
+
+# a PULSE that starts later than this after a trigger had no avalanche behind it
+PULSE_WINDOW = 3e-9
+
+
+def figures(waves, found):
+    time = waves["time"]
+    releases = measure.crossings(time, waves["pd"], measure.maximum(time, waves["pd"]) / 2, "fall")
+    if releases.size == 0:
+        raise MeasureError("PD never falls")
+    release = float(releases[-1])
+
+    # sleep current over the last 50 ns of sleep
+    current = sum(-branch(waves, source) for source in SLEEP_SOURCES)
+    sleep_ua = measure.average(time, current, release - 50e-9, release - 1e-9) * 1e6
+
+    # first valid quench: the first PULSE after release
+    level = measure.maximum(time, waves["vdd12"]) / 2
+    pulses = measure.crossings(time, waves["pulse"], level, "rise")
+    triggers = measure.crossings(time, waves["trig"], 0.5, "rise")
+    if pulses.size == 0:
+        raise MeasureError("no PULSE after release")
+    false_pulses = 0
+    for edge in pulses:
+        before = triggers[triggers <= edge]
+        if before.size == 0 or edge - before[-1] > PULSE_WINDOW:
+            false_pulses += 1
+
+    mos, npn, count = stress.worst_stress(waves, found)
+    if count["npn"] == 0:
+        raise MeasureError("no npn devices found")
+    print(f"largest npn VCE in {npn[1]}", flush=True)
+    return {
+        "ipd_ua": sleep_ua,
+        "wake_ns": (pulses[0] - release) * 1e9,
+        "false_pulses": float(false_pulses),
+        "vce_max_v": npn[0],
+        "hv_max_v": mos[0],
+    }
+
+
+def main():
+    waves, found = stress.load_run(os.environ.get("SIGNOFF_DIR", "."), "wake.raw")
+    for name, value in figures(waves, found).items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.run(main)

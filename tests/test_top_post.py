@@ -1,0 +1,49 @@
+"""Tests of the top bench figures"""
+
+import numpy as np
+import pytest
+
+import top_post
+from conftest import write_raw
+from measure import MeasureError
+
+
+def bench(count, rail=1.2, middle=None):
+    time = np.linspace(0, 100e-9, 1001)
+    waves = {"time": time, "vdd12": np.full_like(time, rail)}
+    for bit in range(8):
+        level = rail if (count >> bit) & 1 else 0.0
+        waves[f"count{bit}"] = np.full_like(time, level)
+    if middle is not None:
+        waves[f"count{middle}"][-1] = rail / 2
+    waves["done"] = np.full_like(time, rail)
+    waves["pass"] = np.full_like(time, rail if count == 8 else 0.0)
+    waves["test"] = np.where((time % 40e-9) < 10e-9, rail, 0.0)
+    waves["pulse"] = np.where((time % 40e-9) > 20e-9, rail, 0.0) * (time < 60e-9)
+    return waves
+
+
+def test_count_bits_in_order():
+    assert top_post.figures(bench(8))["counted"] == 8
+    assert top_post.figures(bench(1))["counted"] == 1
+    assert top_post.figures(bench(130))["counted"] == 130
+
+
+def test_edges_counted():
+    result = top_post.figures(bench(8))
+    assert result["injections"] == 2
+    assert result["pulses"] == 1
+    assert result["passed"] == 1
+
+
+def test_undecided_bit_fails():
+    with pytest.raises(MeasureError):
+        top_post.figures(bench(8, middle=3))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        top_post.stress.read_raw(tmp_path / "top.raw")
+    write_raw(tmp_path / "top.raw", {"time": np.linspace(0, 1e-9, 3), "vdd12": np.ones(3)})
+    with pytest.raises(KeyError):
+        top_post.figures(top_post.stress.read_raw(tmp_path / "top.raw"))
