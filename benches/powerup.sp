@@ -24,6 +24,7 @@ vtest test 0 0
 .options interp
 .control
 set num_threads=1
+save nointernals
 tran 50p 1100n
 write powerup.raw
 .endc

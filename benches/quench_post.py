@@ -17,7 +17,9 @@ LATE_GAP = 20e-9
 
 
 def branch(waves, source):
-    for name in (f"i({source})", f"{source}#branch"):
+    # ngspice names a source inside a subcircuit v.INSTANCE.NAME
+    instance, _, name = source.rpartition(".")
+    for name in (f"i(v.{instance}.{name})", f"i({source})", f"{source}#branch"):
         if name in waves:
             return waves[name]
     raise MeasureError(f"no current of {source} in the raw file")

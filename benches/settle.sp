@@ -3,7 +3,7 @@ settle bench: SENSE after a recharge of the cathode
 
 xsupply vrec vdd33 vdd12 vss bench_supplies
 xbias vdd33 vss pd33 pd33b nbias pbias cw_bias
-xdivider cat vrec vss kg vmid sense ref vcb cw_divider
+xdivider cat vrec vss vmid sense ref vcb cw_divider
 xcomparator sense ref vcb detb vdd33 vss nbias pbias pd33 pd33b cw_comparator
 cdetb detb 0 60f
 vpd33 pd33 0 0

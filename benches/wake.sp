@@ -20,6 +20,7 @@ vtrig trig 0 pulse(0 1 455n 20p 20p 50p 10n)
 .options interp
 .control
 set num_threads=1
+save nointernals
 tran 20p 700n
 write wake.raw
 .endc

@@ -45,7 +45,7 @@ def bench(deads=(10.0, 11.0, 10.0), late=True, currents=(1e-3, 2e-3, 0.0)):
     }
     for source, node, volts, amps in zip(quench_post.SOURCES, quench_post.SOURCE_NODES, (5.0, 3.3, 1.2), currents):
         waves[node] = np.full_like(time, volts)
-        waves[f"i({source})"] = np.full_like(time, -amps)
+        waves[f"i(v.{source})"] = np.full_like(time, -amps)
     return waves
 
 

@@ -25,7 +25,7 @@ def bench(first_pulse=250.0, stray_pulse=None, sleep_amps=(2e-6, 1e-6)):
     for start in [first_pulse] + ([stray_pulse] if stray_pulse else []):
         waves["pulse"][(time > start * NS) & (time < (start + 4) * NS)] = 1.2
     for source, amps in zip(wake_post.SLEEP_SOURCES, sleep_amps):
-        waves[f"i({source})"] = np.full_like(time, -amps)
+        waves[f"i(v.{source})"] = np.full_like(time, -amps)
     return waves
 
 
