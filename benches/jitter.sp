@@ -11,12 +11,10 @@ cascode-warden jitter bench
 vdd33 vdd33 0 {vdd}
 vrec vrec 0 {vrec}
 
-* mid-rail and keeper gate through a real source impedance, keeper armed
+* mid-rail through a real source impedance
 vmid_source vmid_source 0 {0.38*vrec}
 rmid vmid_source vmid 1k
 cmid vmid 0 1p
-vkg_source kg_source 0 {0.38*vrec+0.9}
-rkg kg_source kg 1k
 
 * awake
 vpd33_source pd33_source 0 0
@@ -25,8 +23,8 @@ vpd33b_source pd33b_source 0 {vdd}
 rpd33b pd33b_source pd33b 200
 
 * CAT: a level set to the threshold plus a 4 V/ns fall through it
-vcat cat_level 0 {vrec - 0.3}
-vramp cat_drive cat_level pwl(0 0.2 2n 0.2 2.15n -0.4)
+vcat cat_level 0 dc {vrec - 0.3} ac 1
+vramp cat_drive cat_level pwl(0 0 2n 0 2.2n -0.8)
 rsource cat_drive cat 10
 ccat cat 0 1.0p
 
@@ -45,18 +43,22 @@ set num_threads=1
 dc vcat 3.9 5.3 0.5m
 let half = v(vdd33) / 2
 let decision = v(xcomparator.load_sense) - v(xcomparator.load_ref)
-meas dc cat_trip when v(detb)=half rise=1
-meas dc decision_trip find decision at=cat_trip
-set cat_trip_value = "$&cat_trip"
+meas dc level_trip when v(detb)=half rise=1
+meas dc decision_trip find decision at=level_trip
+set level_trip_value = "$&level_trip"
 set decision_trip_value = "$&decision_trip"
 
 * output noise of the decision node, biased at the threshold
-alter vcat dc = $cat_trip_value
+alter vcat dc = $level_trip_value
 noise v(xcomparator.load_sense, xcomparator.load_ref) vcat dec 20 1e6 100e9
 setplot noise2
 set noise_value = "$&onoise_total"
 
-* slope of the decision node through its trip level for a 4 V/ns fall
+* slope of the decision node through its trip level, CAT from 0.2 V above
+* the threshold down at 4 V/ns
+let start_level = $level_trip_value + 0.2
+set start_value = "$&start_level"
+alter vcat dc = $start_value
 tran 1p 3n
 let decision = v(xcomparator.load_sense) - v(xcomparator.load_ref)
 let cat_slope = deriv(v(cat))

@@ -20,15 +20,15 @@ rrst rst_src rst_n 100
 vstart start_src 0 pwl(0 0 250n 0 250.1n {vdd12})
 rstart start_src start 100
 
-* release sleep at 10 ns
-vpd pd_src 0 pwl(0 {vdd12} 10n {vdd12} 10.1n 0)
+* sleep while the rails come up, release at 60 ns
+vpd pd_src 0 pwl(0 0 20n {vdd12} 60n {vdd12} 60.1n 0)
 rpd pd_src pd 100
 
 .options interp
 .control
 set num_threads=1
 save cat test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
-tran 20p 650n
+tran 20p 720n
 write top.raw
 .endc
 .end

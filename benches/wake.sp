@@ -8,8 +8,8 @@ xdut cat vrec vdd33 vdd12 vss pd test pulse cw_frontend
 xspad cat trig spad_bench
 cpulse pulse 0 20f
 
-* wake at 10 ns, sleep again at 200 ns, wake at 450 ns
-vpd pd_src 0 pwl(0 {vdd12} 10n {vdd12} 10.1n 0 200n 0 200.1n {vdd12} 450n {vdd12} 450.1n 0)
+* wake at 60 ns, sleep again at 200 ns, wake at 450 ns
+vpd pd_src 0 pwl(0 0 20n {vdd12} 60n {vdd12} 60.1n 0 200n 0 200.1n {vdd12} 450n {vdd12} 450.1n 0)
 rpd pd_src pd 100
 vtest test_src 0 0
 rtest test_src test 100

@@ -14,9 +14,6 @@ from quench_post import branch  # noqa: E402
 
 SLEEP_SOURCES = ("xsupply.vsource_33", "xsupply.vsource_12")
 
-# a PULSE that starts later than this after a trigger had no avalanche behind it
-PULSE_WINDOW = 3e-9
-
 
 def figures(waves, found):
     time = waves["time"]
@@ -35,11 +32,13 @@ def figures(waves, found):
     triggers = measure.crossings(time, waves["trig"], 0.5, "rise")
     if pulses.size == 0:
         raise MeasureError("no PULSE after release")
+    # count a PULSE with no trigger since the previous PULSE as false
     false_pulses = 0
+    previous = -1.0
     for edge in pulses:
-        before = triggers[triggers <= edge]
-        if before.size == 0 or edge - before[-1] > PULSE_WINDOW:
+        if not np.any((triggers > previous) & (triggers <= edge)):
             false_pulses += 1
+        previous = edge
 
     mos, npn, count = stress.worst_stress(waves, found)
     if count["npn"] == 0:

@@ -30,6 +30,30 @@ No DC operating point for the whole front end
 Sense path
 ----------
 
+DETB fall took 566 ps at ss_cold
+   With 20 um PMOS mirrors the push side of the restore stage kept sourcing into DETB, because its diode turns off slowly. Mirrors of 5 um give 404 ps.
+
+Input npn close to saturation
+   With VCB at half the REF ladder, the sense side taking the whole tail saw a VCE of 0.04 to 0.4 V. VCB now taps 5/9 of a nine-unit ladder with 80 um cascodes, which gives 0.55 to 0.95 V.
+
+Offset ramp read 2 to 6 mV high at the ss corners
+   CAT moved 0.6 mV/ns in the threshold bench, and DETB lags at high gain. The ramp now moves CAT by less than 0.15 mV/ns.
+
+Sense npn VCE of 1.34 V at wake after a short sleep
+   VCB was still decaying while NBIAS, and with it the bleeds, came up. The always-on REF replica keeps VCB steady, so the clamp that first fixed it was removed.
+
+Offset mean and 3 sigma at +33.3 and -32.7 mV (ss_hot, ff_hot)
+   The restore-stage mismatch was amplified by the npn base current through the 23 kOhm SENSE source resistance, on top of a first-stage gain of only about 10. Loads of 0.97 kOhm with a follower-collector resistor, followers of four separate instances, a wider restore pair and a recentred trim give -26.7 and +28.0 mV.
+
+Halving the sense-ladder current made the offset worse
+   The base-current term doubles through the higher source resistance. The change was reverted.
+
+Wide mirror fingers carry about 25% less current per um
+   This is a narrow-width effect of the hv devices. The bias masters use 1 um (NMOS) and 2 um (PMOS) fingers, and every consumer of NBIAS and PBIAS must use the same fingers.
+
+npn13G2 operating point fails in the cold
+   With every rail up at time zero and the comparator asleep, the npn13G2 devices sit at zero current and the operating point at ss_cold fails with 'timestep too small'. The benches now ramp the rails from 0 V in 20 ns with PD high, which gives a trivial operating point.
+
 REF and VCB collapsed in every hold-off and in wake-up
    The REF ladder hung from VREC through a replica whose gate was the keeper gate KG, which is off from the detection to the re-arm and through the whole wake timer. The whole-circuit quench bench at tt showed REF and VCB near 0 V after PD release, DETB at mid-rail and a recharge loop with no re-arm. The replica's gate now sits on its own copy of the KG pull-up and clamp (KGR), at the keeper's on-level, so REF follows the keeper's level whatever the sequence does.
 

@@ -9,20 +9,20 @@ from measure import MeasureError
 NS = 1e-9
 
 
-def bench(first_pulse=250.0, stray_pulse=None, sleep_amps=(2e-6, 1e-6)):
+def bench(first_pulse=250.0, stray_pulse=None, sleep_amps=(2e-6, 1e-6), extra=()):
     time = np.arange(0, 400, 0.01) * NS
     waves = {
         "time": time,
         "pd": np.where(time < 100 * NS, 1.2, 0.0),
         "vdd12": np.full_like(time, 1.2),
-        "trig": np.where((time % (10 * NS)) < 0.05 * NS, 1.0, 0.0),
+        "trig": np.where(((time % (10 * NS)) < 0.05 * NS) & (time > 195 * NS), 1.0, 0.0),
         "pulse": np.zeros_like(time),
         "col": np.where(time < 50 * NS, 1.0, 1.3),
         "emi": np.zeros_like(time),
         "b": np.zeros_like(time),
     }
     waves["trig"][0] = 0.0
-    for start in [first_pulse] + ([stray_pulse] if stray_pulse else []):
+    for start in [first_pulse] + ([stray_pulse] if stray_pulse else []) + list(extra):
         waves["pulse"][(time > start * NS) & (time < (start + 4) * NS)] = 1.2
     for source, amps in zip(wake_post.SLEEP_SOURCES, sleep_amps):
         waves[f"i(v.{source})"] = np.full_like(time, -amps)
@@ -36,16 +36,22 @@ def test_known_answers():
     result = wake_post.figures(bench(), FOUND)
     assert result["ipd_ua"] == pytest.approx(3.0, rel=1e-3)
     assert result["wake_ns"] == pytest.approx(150.0, abs=0.02)
+    result = wake_post.figures(bench(first_pulse=230.0), FOUND)
+    assert result["wake_ns"] == pytest.approx(130.0, abs=0.02)
     assert result["false_pulses"] == 0
     assert result["vce_max_v"] == pytest.approx(1.3)
 
 
 def test_pulse_without_avalanche_is_counted():
-    # a PULSE 5 ns after the last trigger had no avalanche behind it
-    result = wake_post.figures(bench(first_pulse=205.0), FOUND)
+    # a PULSE in sleep, before any trigger
+    result = wake_post.figures(bench(stray_pulse=120.0), FOUND)
     assert result["false_pulses"] == 1
-    result = wake_post.figures(bench(stray_pulse=305.0), FOUND)
+    # a second PULSE with no trigger since the first
+    result = wake_post.figures(bench(first_pulse=250.0, extra=(255.5,)), FOUND)
     assert result["false_pulses"] == 1
+    # a late PULSE still has its trigger
+    result = wake_post.figures(bench(first_pulse=255.0, extra=(267.0,)), FOUND)
+    assert result["false_pulses"] == 0
 
 
 def test_no_pulse_fails():

@@ -239,11 +239,11 @@ T {bleed 22 uA at ss_hot} -60 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=R1 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l149 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l150 sig_type=std_logic lab=load_sense}
-T {0.97 kOhm, 0.55 V swing at ss_hot for gain} 340 1850 0 0 0.2 0.2 {}
+T {0.97 kOhm, gain 15 at tt} 340 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=R2 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 1770 0 0 {name=l151 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l152 sig_type=std_logic lab=load_ref}
-T {0.97 kOhm, 0.55 V swing at ss_hot for gain} 740 1850 0 0 0.2 0.2 {}
+T {0.97 kOhm, gain 15 at tt} 740 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R3 w=4u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l153 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l154 sig_type=std_logic lab=follow_collector}
