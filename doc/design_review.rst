@@ -103,3 +103,48 @@ Second review
      - high
      - PULSE clocks a small Gray counter of its own, which a two-stage synchroniser brings into the clock domain, and the differences are added to the count.
      - sequencer bench with double and triple pulses 6 to 9 ns apart
+
+Review of the amended plan
+--------------------------
+
+The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-code counter) were reviewed again by reading the specification, the plan and the list of amendments, with hand calculation and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The REF replica shared the keeper gate KG, so REF and VCB lost their supply in every hold-off and recharge and through the whole wake timer. The first whole-circuit run showed REF near 0 V after wake-up and a recharge loop that never re-armed.
+     - high
+     - The replica gate sits on its own copy of the KG pull-up and clamp (KGR), so the REF ladder is on whenever VREC is up, in sleep too. It draws 47 to 75 uA from VREC, which the sleep row does not count.
+     - quench, wake and top benches at every corner
+   * - A2
+     - The cycle latch has no defined state at power-on with PD low, and a sleep request during a recharge sets and clears it at once. A start with the latch set and QG low, or with the latch clear and DETB low, would leave CAT at 0 V until PD is toggled.
+     - high
+     - None yet. Every bench starts in sleep, so no bench shows this case.
+     - open, listed in ``signoff/pending`` (``review_cycle_latch``)
+   * - A3
+     - The keeper stayed on until ARM fell, after QG rose, so its cascode saw up to 4.3 V while CAT fell.
+     - high
+     - The keeper enable is ARM and DETB high, so the keeper turns off when DETB falls, ahead of the quench. The keeper cascode now stays at 3.02 V or less in the switching-path simulations.
+     - row ``stress_counting`` (open for logic overshoot, see ``signoff/pending``)
+   * - A4
+     - An avalanche early in a recharge is fed by the PMOS stack until the time-out, about 3 to 4 times the charge of a normal avalanche, and it lengthens the cycle, so the count saturates below 1/t_dead.
+     - medium
+     - None yet. The quench bench prints the charge per avalanche.
+     - open, listed in ``signoff/pending`` (``review_recharge_hit``)
+   * - A5
+     - A late avalanche at a fixed 7.3 ns after a trigger misses the recharge at ss_cold and ff_hot.
+     - medium
+     - The quench bench fires the late avalanche once, from the circuit's own state, when CAT rises through half of VREC during the recharge. The post script fails if it did not strike during a recharge.
+     - rows ``late_hit_quenched`` and ``late_hit_rearmed`` at every corner
+   * - A6
+     - When ARM rises with DETB low, QG rises before RG is back at VREC, so the recharge stack and the quench overlap for about 0.2 ns.
+     - low
+     - None yet.
+     - open, listed in ``signoff/pending`` (``review_rearm_overlap``)
