@@ -109,7 +109,89 @@ The quench cascode's gate is on VDD33, so VDD33 must be up whenever VREC is abov
 Results
 -------
 
-RESULTS_TABLE
+The figures come from schematic simulations (no layout is drawn yet) in the ``make test`` run recorded in the README, at the corners tt, ss_cold, ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - Reaction (ns)
+     - 0.77
+     - 0.97
+     - 1.04
+     - 0.69
+     - 1.2
+   * - Cathode fall 90% to 10% (ns)
+     - 0.92
+     - 1.14
+     - 1.28
+     - 0.82
+     - 1.5
+   * - Dead time (ns)
+     - 9.15
+     - 11.76
+     - 11.28
+     - 7.66
+     - 12
+   * - Power at 40 Mcounts/s (mW)
+     - 12.8
+     - 9.6
+     - 9.7
+     - 16.9
+     - 15 at tt
+   * - Charge per avalanche (pC)
+     - 4.2
+     - 4.7
+     - 5.0
+     - 4.0
+     -
+   * - Wake-up (ns)
+     - 87
+     - 107
+     - 107
+     - 76
+     - 200
+   * - Sleep current, VDD33 and VDD12 (uA)
+     - 0.056
+     - 0.047
+     - 0.075
+     - 0.074
+     - 5 at ff_hot
+   * - npn VCE while counting (V)
+     - 1.47
+     - 1.44
+     - 1.30
+     - 1.45
+     - 1.5
+   * - Threshold offset without mismatch (mV)
+     - -3.0
+     - 1.9
+     - 6.2
+     - -6.4
+     -
+   * - Injections counted by the sequencer
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+   * - Largest hv device voltage while counting (V)
+     - 3.79
+     - 3.57
+     - 3.49
+     - 4.19
+     - 3.6
+
+The threshold offset over 40 mismatch samples at tt is -19.6 mV to +15.5 mV (mean and 3 sigma), against 30 mV.
+
+.. image:: plots/quench_cycle.png
+
+The plot is made by ``doc/plots/make_plots.py`` from the quench bench's waveforms at tt.
 
 Figures that miss their limits stand in ``signoff/pending`` with their reasons.
 

@@ -20,7 +20,38 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic simulation (no layout is drawn yet) in a `make test` run of these circuits on a clean clone, the worst of the corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. Rows that miss stand in `signoff/pending`.
+
+| Row | Bench | Figure | Limit | Status |
+|---|---|---|---|---|
+| Reaction, threshold crossing to quench onset | quench | 1.04 ns (ss_hot), 0.77 ns at tt | 1.2 ns | met |
+| Cathode fall, 90% to 10% | quench | 1.28 ns (ss_hot) | 1.5 ns | met |
+| Dead time | quench | 11.76 ns (ss_cold), 9.15 ns at tt | 12 ns | met |
+| npn VCE while counting | quench | 1.47 V (tt) | 1.5 V | met |
+| Power at 40 Mcounts/s, tt | quench | 12.8 mW | 15 mW | met |
+| Charge per avalanche | quench | 5.0 pC (ss_hot), 4.2 pC at tt | printed | |
+| Threshold offset, mean and 3 sigma of 40 samples, tt | threshold | -19.6 to +15.5 mV | 30 mV | met |
+| npn VCE in sleep and wake-up | wake | 1.45 V (tt) | 1.5 V | met |
+| Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
+| Sleep current into VDD33 and VDD12, ff_hot | wake | 0.074 uA | 5 uA | met |
+| Injections counted by the whole circuit, tt | top | 8 | 8 | met |
+| Injections counted, every corner | top | 8 | 8 | met |
+| Sequencer bench, 64 events | seq | 64 | 64 | met |
+| Unknown sequencer outputs after reset | seq | 0 | 0 | met |
+| Sequencer slack, slow and fast, 5% derate | flow | 0.27 ns, 0.114 ns | 0 ns or more | met |
+| Sequencer routing violations | flow | 0 | 0 | met |
+| Timing jitter, estimate from .noise (stretch) | jitter | 0.24 ps (ss_hot) | 30 ps | met |
+| Reaction, stretch | quench | 1.04 ns (ss_hot) | 0.8 ns | missed at ss_cold and ss_hot |
+| npn VCE with the sense npn cut off | threshold | 1.34 V (ff_hot) | 1.5 V | met |
+| SENSE below its final value after a recharge | settle | 1.68 V (ss_cold) | 10 mV | open |
+| Largest hv device voltage while counting | quench | 4.19 V (ff_hot), 3.79 V at tt | 3.6 V | open |
+| Largest hv device voltage over sleep and wake-up | wake | 4.18 V (ff_hot) | 3.6 V | open |
+| Largest hv device voltage over power-up, both orders | powerup | 5.33 V (ff_hot) | 3.6 V | open |
+| npn VCE over power-up, both orders | powerup | 1.47 V (tt) | 1.5 V | met |
+| Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
+| PULSE without an avalanche | wake | 0 | 0 | met |
+| Model dead time against the transistors | model | not built | 10% | open |
+| LU.b and wide-metal spacing, own script | rules | not built | 0 | open |
 
 ## Commands
 
