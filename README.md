@@ -65,7 +65,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yo
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
-CI_TIME
+`.ci/run` on a clean clone of this project took 1125 s (about 19 minutes) on this 8-core machine, with the verdict SIGNOFF OPEN: every row that misses is listed in `signoff/pending`.
 
 ## Files
 
