@@ -51,6 +51,9 @@ Halving the sense-ladder current made the offset worse
 Wide mirror fingers carry about 25% less current per um
    This is a narrow-width effect of the hv devices. The bias masters use 1 um (NMOS) and 2 um (PMOS) fingers, and every consumer of NBIAS and PBIAS must use the same fingers.
 
+SENSE settles from below after a recharge (open)
+   After the last comparator change, the settle bench shows SENSE rising to only about 0.24 of CAT on a 1.2 ns recharge from 0 V and settling from below, 0.35 V (ff_hot) to 1.68 V (ss_cold) cathode-referred below its final value. The input npns come out of cut-off on that edge and load SENSE. The cause is not isolated yet, and the row stands in ``signoff/pending``. The whole-circuit benches still re-arm at every corner.
+
 npn13G2 operating point fails in the cold
    With every rail up at time zero and the comparator asleep, the npn13G2 devices sit at zero current and the operating point at ss_cold fails with 'timestep too small'. The benches now ramp the rails from 0 V in 20 ns with PD high, which gives a trivial operating point.
 
