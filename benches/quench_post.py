@@ -18,8 +18,8 @@ LATE_GAP = 20e-9
 
 def branch(waves, source):
     # ngspice names a source inside a subcircuit v.INSTANCE.NAME
-    instance, _, name = source.rpartition(".")
-    for name in (f"i(v.{instance}.{name})", f"i({source})", f"{source}#branch"):
+    instance, _, leaf = source.rpartition(".")
+    for name in (f"i(v.{instance}.{leaf})", f"i({source})", f"{source}#branch"):
         if name in waves:
             return waves[name]
     raise MeasureError(f"no current of {source} in the raw file")

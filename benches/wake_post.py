@@ -30,7 +30,8 @@ def figures(waves, found):
     level = measure.maximum(time, waves["vdd12"]) / 2
     pulses = measure.crossings(time, waves["pulse"], level, "rise")
     triggers = measure.crossings(time, waves["trig"], 0.5, "rise")
-    if pulses.size == 0:
+    awake = pulses[pulses > release]
+    if awake.size == 0:
         raise MeasureError("no PULSE after release")
     # count a PULSE with no trigger since the previous PULSE as false
     false_pulses = 0
@@ -46,7 +47,7 @@ def figures(waves, found):
     print(f"largest npn VCE in {npn[1]}", flush=True)
     return {
         "ipd_ua": sleep_ua,
-        "wake_ns": (pulses[0] - release) * 1e9,
+        "wake_ns": (awake[0] - release) * 1e9,
         "false_pulses": float(false_pulses),
         "vce_max_v": npn[0],
         "hv_max_v": mos[0],

@@ -59,3 +59,12 @@ def test_no_pulse_fails():
     waves["pulse"][:] = 0.0
     with pytest.raises(MeasureError):
         wake_post.figures(waves, FOUND)
+
+
+def test_wake_counts_from_the_last_release():
+    # a false PULSE in sleep must not be taken as the first valid quench
+    waves = bench(stray_pulse=120.0)
+    waves["pd"] = np.where((waves["time"] < 50 * NS) | ((waves["time"] > 90 * NS) & (waves["time"] < 200 * NS)), 1.2, 0.0)
+    result = wake_post.figures(waves, FOUND)
+    assert result["wake_ns"] == pytest.approx(50.0, abs=0.02)
+    assert result["false_pulses"] == 1
