@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. The figures come from schematic simulations at the corner named.
+Each note gives what failed, its cause and the fix. The figures come from schematic simulations at the corner named, either in a block's own development bench (not committed) or, where a project bench is named, in that bench.
 
 Switching path
 --------------
