@@ -9,14 +9,22 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/cascode_warden.toml
 XSCHEM_HOME := $(ROOT)/build/xschem/home
 
-.PHONY: all build netlist main test pytest signoff sim clean
+.PHONY: all setup build netlist main test pytest signoff sim crossings clean
 
 all: main
 
 include mk/cosim.mk
 
+# Python packages at their pinned versions
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # everything the benches read
-build: netlist cosim
+build: setup netlist cosim
 
 # netlist each leaf with the kit's rc
 netlist: $(NETLISTS)
@@ -35,7 +43,7 @@ main: build
 # CI: unit tests, then every configuration whole
 test: build pytest signoff
 
-pytest:
+pytest: setup
 	python3 -m pytest -q tests
 
 signoff: build
@@ -53,3 +61,7 @@ sim: build
 
 clean:
 	rm -rf build
+
+# crossed corners outside CI; results go to doc/crossings.rst
+crossings: build
+	python3 crossings/run_crossings.py

@@ -14,16 +14,18 @@ rpd pd_src pd 100
 vtest test_src 0 0
 rtest test_src test 100
 
-* avalanches at 200, 225, 250 and 275 ns
-vregular regular 0 pwl(0 0 200n 0 200.02n 1 200.07n 1 200.09n 0
-+ 225n 0 225.02n 1 225.07n 1 225.09n 0
-+ 250n 0 250.02n 1 250.07n 1 250.09n 0
-+ 275n 0 275.02n 1 275.07n 1 275.09n 0)
+* avalanches at 1250, 1275, 1300 and 1325 ns
+* The first one comes after more than 1 us at rest, so the REF ladder has
+* settled and CAT rests on the keeper alone.
+vregular regular 0 pwl(0 0 1250n 0 1250.02n 1 1250.07n 1 1250.09n 0
++ 1275n 0 1275.02n 1 1275.07n 1 1275.09n 0
++ 1300n 0 1300.02n 1 1300.07n 1 1300.09n 0
++ 1325n 0 1325.02n 1 1325.07n 1 1325.09n 0)
 
 * one more photon, once, as CAT passes half of VREC in the last recharge
 * The bench fires it from the circuit's own state so that it lands in the
 * recharge at every corner; the latch makes it a single trigger.
-blate_window late_window 0 v = (time > 276n && v(xdut.rch) > {vdd/2} && v(cat) > {0.5*vrec}) ? 1 : 0
+blate_window late_window 0 v = (time > 1326n && v(xdut.rch) > {vdd/2} && v(cat) > {0.5*vrec}) ? 1 : 0
 blate_fired late_fired 0 v = (v(late_held) > 0.5 || v(late_delayed) > 0.5) ? 1 : 0
 rlate_held late_window late_held 1k
 clate_held late_held 0 100f
@@ -32,11 +34,10 @@ clate_delayed late_delayed 0 10f
 blate late 0 v = (v(late_window) > 0.5 && v(late_delayed) < 0.5) ? 1 : 0
 btrig trig 0 v = min(v(regular) + v(late), 1)
 
-.options interp
 .control
 set num_threads=1
 save nointernals
-tran 10p 320n
+tran 10p 1370n 0 50p
 write quench.raw
 .endc
 .end

@@ -14,6 +14,9 @@ from measure import MeasureError  # noqa: E402
 SOURCES = ("xsupply.vsource_rec", "xsupply.vsource_33", "xsupply.vsource_12")
 SOURCE_NODES = ("xsupply.rec_src", "xsupply.vdd33_src", "xsupply.vdd12_src")
 LATE_GAP = 20e-9
+REARM_HOLD = 1e-9
+SETTLE_WINDOW = 200e-9
+SETTLE_V = 1e-3
 
 
 def branch(waves, source):
@@ -36,8 +39,52 @@ def split_triggers(time, trig):
     return regular, late
 
 
+def rearm_time(time, waves, after, until, half):
+    """Start of the first re-armed state after `after`: ARM and DETB high, RCH low, held for REARM_HOLD."""
+    conditions = [
+        (waves["xdut.arm"], "rise"),
+        (waves["xdut.detb"], "rise"),
+        (waves["xdut.rch"], "fall"),
+    ]
+    state = np.ones_like(time, dtype=bool)
+    for wave, edge in conditions:
+        state &= wave > half if edge == "rise" else wave < half
+    state &= time >= after
+    index = 0
+    while True:
+        starts = np.nonzero(state[index:])[0]
+        if starts.size == 0:
+            raise MeasureError(f"not re-armed between {after * 1e9:.2f} and {until * 1e9:.2f} ns")
+        start = index + int(starts[0])
+        if time[start] > until:
+            raise MeasureError(f"not re-armed between {after * 1e9:.2f} and {until * 1e9:.2f} ns")
+        stops = np.nonzero(~state[start:])[0]
+        stop = time[start + int(stops[0])] if stops.size else time[-1]
+        if stop - time[start] >= REARM_HOLD:
+            break
+        index = start + int(stops[0])
+
+    # interpolate the last of the three conditions to come true
+    if start == 0:
+        return float(time[0])
+    moment = float(time[start - 1])
+    for wave, edge in conditions:
+        before_ok = wave[start - 1] > half if edge == "rise" else wave[start - 1] < half
+        if not before_ok:
+            moment = max(moment, measure.crossing(time[start - 1:start + 1], wave[start - 1:start + 1], half, edge))
+    return moment
+
+
+def threshold_distance_mv(time, waves, trigger, until):
+    """CAT at the trigger less CAT where SENSE falls through REF, in mV."""
+    difference = waves["xdut.sense"] - waves["xdut.ref"]
+    trip = measure.crossing(time, difference, 0.0, "fall", after=trigger, before=until)
+    cat = waves["cat"]
+    return (measure.value_at(time, cat, trigger) - measure.value_at(time, cat, trip)) * 1e3
+
+
 def avalanche_figures(time, waves, trigger, until, interrupted):
-    """Reaction, fall, dead time and charge of one avalanche; no dead time if a later hit cut its recharge."""
+    """Reaction, fall, dead time, charge and QG sets of one avalanche; no dead time if a later hit cut its recharge."""
     cat = waves["cat"]
     rest = measure.value_at(time, cat, trigger)
     if rest < 1.0:
@@ -49,15 +96,41 @@ def avalanche_figures(time, waves, trigger, until, interrupted):
     low = measure.crossing(time, cat, 0.1 * rest, "fall", after=high, before=until)
     current = np.where(cat > 0, cat / 1e3 * waves["xspad.build"], 0.0)
     charge = measure.average(time, current, trigger, until) * (until - trigger)
+    sets = measure.crossings(time, waves["xdut.qg"], half, "rise")
     result = {
         "reaction_ns": (onset - crossing) * 1e9,
         "fall_ns": (low - high) * 1e9,
         "charge_pc": charge * 1e12,
+        "qg_sets": float(np.count_nonzero((sets >= trigger) & (sets < until))),
     }
     if not interrupted:
-        armed = measure.crossing(time, waves["xdut.arm"], half, "rise", after=onset, before=until)
-        result["dead_ns"] = (armed - trigger) * 1e9
+        result["dead_ns"] = (rearm_time(time, waves, onset, until, half) - trigger) * 1e9
     return result
+
+
+def ready_figures(time, waves, first):
+    """REF settled before the first avalanche, and the time from power-up to ready."""
+    ref = waves["xdut.ref"]
+    final = measure.value_at(time, ref, first)
+    keep = measure.window(time, first - SETTLE_WINDOW, first)
+    drift = float(np.max(np.abs(ref[keep] - final)))
+    if drift > SETTLE_V:
+        raise MeasureError(f"REF moves {drift * 1e3:.2f} mV in the {SETTLE_WINDOW * 1e9:.0f} ns before the first avalanche")
+    outside = np.nonzero((np.abs(ref - final) > SETTLE_V) & (time < first))[0]
+    settled = float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+    # rails up: the later of VREC and VDD33 through 90% of its level at the first avalanche
+    rails = [
+        measure.crossing(time, waves[name], 0.9 * measure.value_at(time, waves[name], first), "rise")
+        for name in ("vrec", "vdd33")
+    ]
+    powered = max(rails)
+    half = measure.value_at(time, waves["vdd33"], first) / 2
+    armed = rearm_time(time, waves, powered, first, half)
+    return {
+        "ref_settle_ns": (settled - powered) * 1e9,
+        "ready_ns": (max(settled, armed) - powered) * 1e9,
+    }
 
 
 def power_mw(time, waves, start, stop):
@@ -77,7 +150,19 @@ def figures(waves, found):
         raise MeasureError(f"expected one avalanche during a recharge, found {len(late)}")
     ends = [min(edge for edge in regular + late if edge > trigger) for trigger in regular[:-1]] + [late[0]]
     each = [avalanche_figures(time, waves, trigger, end, end in late) for trigger, end in zip(regular, ends)]
-    result = {name: measure.worst(item[name] for item in each if name in item) for name in each[0]}
+    result = {name: measure.worst(item[name] for item in each if name in item) for name in each[0] if name != "qg_sets"}
+    result["qg_sets_most"] = measure.worst(item["qg_sets"] for item in each)
+    result["qg_sets_least"] = measure.worst((item["qg_sets"] for item in each), largest=False)
+
+    # one recharged level: CAT at rest on the keeper, and the threshold after a rest and while counting
+    first = regular[0]
+    result.update(ready_figures(time, waves, first))
+    rest = measure.average(time, waves["vrec"] - waves["cat"], first - 10e-9, first - 1e-9)
+    result["rest_drop_mv"] = rest * 1e3
+    distances = [threshold_distance_mv(time, waves, trigger, end) for trigger, end in zip(regular, ends)]
+    result["distance_rest_mv"] = distances[0]
+    result["distance_count_low_mv"] = measure.worst(distances[1:], largest=False)
+    result["distance_count_high_mv"] = measure.worst(distances[1:])
 
     # power over whole periods of the regular train
     period = regular[1] - regular[0]
@@ -90,7 +175,12 @@ def figures(waves, found):
         raise MeasureError(f"the late avalanche at {hit * 1e9:.2f} ns did not strike during a recharge")
     sets = measure.crossings(time, waves["xdut.qg"], half, "rise")
     result["late_quenches"] = float(np.count_nonzero(sets > hit))
-    result["late_rearmed"] = float(waves["xdut.arm"][-1] > half and waves["cat"][-1] > 0.9 * measure.value_at(time, waves["cat"], regular[0]))
+    try:
+        rearmed = rearm_time(time, waves, float(sets[sets > hit][-1]), float(time[-1]), half) if np.any(sets > hit) else None
+    except MeasureError:
+        rearmed = None
+    recharged = waves["cat"][-1] > 0.9 * measure.value_at(time, waves["cat"], regular[0])
+    result["late_rearmed"] = float(rearmed is not None and recharged)
 
     # device voltages while counting
     mos, npn, count = stress.worst_stress(waves, found, start=regular[0] - 5e-9)

@@ -2,6 +2,8 @@ settle bench: SENSE after a recharge of the cathode
 .include supplies.sp
 
 xsupply vrec vdd33 vdd12 vss bench_supplies
+
+* sense path
 xbias vdd33 vss pd33 pd33b nbias pbias cw_bias
 xdivider cat vrec vss vmid sense ref vcb cw_divider
 xcomparator sense ref vcb detb vdd33 vss nbias pbias pd33 pd33b cw_comparator
@@ -9,26 +11,27 @@ cdetb detb 0 60f
 vpd33 pd33 0 0
 vpd33b pd33b 0 {vdd}
 
-* keeper stack holding the cathode, gates from the bench
-vvmid vmid_src 0 {0.38*vrec}
-rvmid vmid_src vmid 1k
-vkg kg_src 0 {0.38*vrec+0.9}
-rkg kg_src kg 1k
-xkeeper_top knode kg vrec vrec sg13_hv_pmos w=2u l=0.45u ng=1
-xkeeper_cascode cat vmid knode knode sg13_hv_pmos w=2u l=0.45u ng=1
+* stacks and their gates, driven as the control drives them
+xquench cat qg vdd33 vss cw_quench
+xrecharge cat vrec vss rg kg vmid cw_recharge
+xrechargegate vrec vdd33 vss rch ken rg kg vmid cw_recharge_gate
 cspad cat 0 1p
 
-* recharge: CAT held at 0 V, then pulled to VREC in 1.2 ns and released
-vrecharge drive 0 pwl(0 0 50n 0 51.2n {vrec} 53n {vrec})
-srecharge drive cat hold 0 switch_model
-vhold hold 0 pwl(0 1 53n 1 53.1n 0)
-.model switch_model sw(vt=0.5 ron=50 roff=1e12)
+* CAT held at 0 V until REF has settled, then one 3 ns recharge
+* The quench releases at 600 ns, RCH runs from 600.5 to 603.5 ns and the
+* keeper takes over at its end.
+vqg qg_src 0 pwl(0 0 20n {vdd} 600n {vdd} 600.1n 0)
+rqg qg_src qg 100
+vrch rch_src 0 pwl(0 0 600.5n 0 600.6n {vdd} 603.5n {vdd} 603.6n 0)
+rrch rch_src rch 100
+vken ken_src 0 pwl(0 0 603.6n 0 603.7n {vdd})
+rken ken_src ken 100
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 200n
-wrdata settle.txt v(cat) v(sense) v(hold)
+tran 10p 760n 0 50p
+wrdata settle.txt v(cat) v(sense) v(ref) v(rch)
 .endc
 .end

@@ -10,14 +10,15 @@ xspad cat trig spad_bench
 vtrig trig 0 0
 cpulse pulse 0 20f
 
-* sequencer, clocked at 100 MHz, started once the front end is awake
+* sequencer, clocked at 100 MHz, started once the front end is awake and
+* the REF ladder has settled
 xselftest clk rst_n start pulse test busy done pass
 + count0 count1 count2 count3 count4 count5 count6 count7 cw_selftest_cosim
 vclk clk_src 0 pulse(0 {vdd12} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd12})
 rrst rst_src rst_n 100
-vstart start_src 0 pwl(0 0 250n 0 250.1n {vdd12})
+vstart start_src 0 pwl(0 0 500n 0 500.1n {vdd12})
 rstart start_src start 100
 
 * sleep while the rails come up, release at 60 ns
@@ -27,8 +28,8 @@ rpd pd_src pd 100
 .options interp
 .control
 set num_threads=1
-save cat test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
-tran 20p 720n
+save cat xdut.ref test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
+tran 20p 970n
 write top.raw
 .endc
 .end

@@ -12,7 +12,8 @@ import stress  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from quench_post import branch  # noqa: E402
 
-SLEEP_SOURCES = ("xsupply.vsource_33", "xsupply.vsource_12")
+SLEEP_SOURCES = {"ipd33_ua": "xsupply.vsource_33", "ipd12_ua": "xsupply.vsource_12"}
+RECHARGE_SOURCE = "xsupply.vsource_rec"
 
 
 def figures(waves, found):
@@ -22,9 +23,15 @@ def figures(waves, found):
         raise MeasureError("PD never falls")
     release = float(releases[-1])
 
-    # sleep current over the last 50 ns of sleep
-    current = sum(-branch(waves, source) for source in SLEEP_SOURCES)
-    sleep_ua = measure.average(time, current, release - 50e-9, release - 1e-9) * 1e6
+    # sleep current of each rail on its own over the last 50 ns of sleep
+    # A rail that returns current still counts by its size, so it cannot
+    # cancel current drawn from the other rail.
+    rails = {
+        name: measure.average(time, -branch(waves, source), release - 50e-9, release - 1e-9) * 1e6
+        for name, source in SLEEP_SOURCES.items()
+    }
+    sleep_ua = sum(abs(value) for value in rails.values())
+    recharge_ua = measure.average(time, -branch(waves, RECHARGE_SOURCE), release - 50e-9, release - 1e-9) * 1e6
 
     # first valid quench: the first PULSE after release
     level = measure.maximum(time, waves["vdd12"]) / 2
@@ -47,6 +54,8 @@ def figures(waves, found):
     print(f"largest npn VCE in {npn[1]}", flush=True)
     return {
         "ipd_ua": sleep_ua,
+        **rails,
+        "ivrec_sleep_ua": recharge_ua,
         "wake_ns": (awake[0] - release) * 1e9,
         "false_pulses": float(false_pulses),
         "vce_max_v": npn[0],

@@ -6,29 +6,42 @@ import pytest
 import settle_post
 from measure import MeasureError
 
+START = 500e-9
 
-def bench(step, tau=10e-9):
-    """SENSE jumps to one third of CAT plus step, then settles exponentially."""
-    time = np.linspace(0, 200e-9, 20001)
-    hold = np.where(time < 50e-9, 1.0, 0.0)
-    cat = np.where(time < 50e-9, 0.0, 5.0)
-    sense = np.where(time < 50e-9, 0.0, 5.0 / 3 + step * np.exp(-(time - 50e-9) / tau))
-    return {"time": time, "v(cat)": cat, "v(sense)": sense, "v(hold)": hold}
+
+def bench(step, tau=10e-9, ref_tau=20e-9):
+    """SENSE jumps to one third of CAT plus step after a 3 ns RCH pulse, then settles exponentially."""
+    time = np.linspace(0, 700e-9, 70001)
+    rch = np.where((time > START) & (time < START + 3e-9), 3.3, 0.0)
+    after = time >= START + 3e-9
+    cat = np.where(after, 5.0, 0.0)
+    sense = np.where(after, 5.0 / 3 + step * np.exp(-(time - START - 3e-9) / tau), 0.0)
+    ref = 1.6 * (1 - np.exp(-time / ref_tau))
+    return {"time": time, "v(cat)": cat, "v(sense)": sense, "v(ref)": ref, "v(rch)": rch}
 
 
 def test_settling_from_above():
+    print("SENSE settling from above")
     result = settle_post.figures(bench(0.05))
     assert result["undershoot_mv"] == pytest.approx(0.0, abs=0.01)
     assert result["overshoot_mv"] == pytest.approx(150.0, rel=0.01)
 
 
 def test_settling_from_below():
+    print("SENSE settling from below")
     result = settle_post.figures(bench(-0.02))
     assert result["undershoot_mv"] == pytest.approx(60.0, rel=0.01)
     assert result["overshoot_mv"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_unsettled_ref_fails():
+    print("REF still moving at the recharge")
+    with pytest.raises(MeasureError, match="REF moves"):
+        settle_post.figures(bench(0.05, ref_tau=100e-9))
+
+
 def test_not_recharged_fails():
+    print("CAT never recharged")
     waves = bench(0.05)
     waves["v(cat)"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
@@ -36,5 +49,6 @@ def test_not_recharged_fails():
 
 
 def test_missing_file_fails(tmp_path):
+    print("no waveform file")
     with pytest.raises(MeasureError):
         settle_post.measure.load(tmp_path / "settle.txt")

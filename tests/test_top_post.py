@@ -8,9 +8,11 @@ from conftest import write_raw
 from measure import MeasureError
 
 
-def bench(count, rail=1.2, middle=None):
-    time = np.linspace(0, 100e-9, 1001)
+def bench(count, rail=1.2, middle=None, ref_tau=10e-9):
+    """Two TEST pulses from 400 ns, REF settling from 0 V with ref_tau."""
+    time = np.linspace(0, 500e-9, 5001)
     waves = {"time": time, "vdd12": np.full_like(time, rail)}
+    waves["xdut.ref"] = 1.6 * (1 - np.exp(-time / ref_tau))
     for bit in range(8):
         level = rail if (count >> bit) & 1 else 0.0
         waves[f"count{bit}"] = np.full_like(time, level)
@@ -18,8 +20,9 @@ def bench(count, rail=1.2, middle=None):
         waves[f"count{middle}"][-1] = rail / 2
     waves["done"] = np.full_like(time, rail)
     waves["pass"] = np.full_like(time, rail if count == 8 else 0.0)
-    waves["test"] = np.where((time % 40e-9) < 10e-9, rail, 0.0)
-    waves["pulse"] = np.where((time % 40e-9) > 20e-9, rail, 0.0) * (time < 60e-9)
+    late = time - 400e-9
+    waves["test"] = np.where(((late % 40e-9) < 10e-9) & (late > 0), rail, 0.0) * (late < 60e-9)
+    waves["pulse"] = np.where(((late % 40e-9) > 20e-9) & (late > 0), rail, 0.0) * (late < 60e-9)
     return waves
 
 
@@ -34,6 +37,12 @@ def test_edges_counted():
     assert result["injections"] == 2
     assert result["pulses"] == 1
     assert result["passed"] == 1
+
+
+def test_unsettled_ref_fails():
+    print("REF still moving at the first injection")
+    with pytest.raises(MeasureError, match="REF moves"):
+        top_post.figures(bench(8, ref_tau=100e-9))
 
 
 def test_undecided_bit_fails():
