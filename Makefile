@@ -6,10 +6,13 @@ export PDK := ihp-sg13g2
 ROOT := $(CURDIR)
 CELLS := cw_bias cw_divider cw_comparator cw_control cw_holdoff cw_quench cw_recharge cw_recharge_gate cw_inject
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := cw_quench
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/cascode_warden.toml
 XSCHEM_HOME := $(ROOT)/build/xschem/home
 
-.PHONY: all setup build netlist main test pytest signoff sim crossings clean
+.PHONY: all setup build netlist layout main test pytest signoff sim crossings clean
 
 all: main
 
@@ -24,7 +27,7 @@ build/setup.stamp: requirements.txt
 	@touch $@
 
 # everything the benches read
-build: setup netlist cosim
+build: setup netlist cosim layout
 
 # netlist each leaf with the kit's rc
 netlist: $(NETLISTS)
@@ -35,6 +38,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(ROOT)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# draw each block with its Magic script, in a fresh folder so that no saved cell is reused
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< $(ROOT)/$@ > magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS for $*, see build/layout/$*/magic.log"; exit 1; }
 
 # main job: the whole front end counting eight injections at tt
 main: build
