@@ -6,9 +6,12 @@ export PDK := ihp-sg13g2
 ROOT := $(CURDIR)
 CELLS := cw_bias cw_divider cw_comparator cw_control cw_holdoff cw_quench cw_recharge cw_recharge_gate cw_inject
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cw_quench
+DRAWN := cw_quench cw_divider
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+# resistor kind of each drawn block, for the marker layers that Magic leaves out
+RESISTORS_cw_divider := rhigh
 CONFIG := signoff/cascode_warden.toml
 XSCHEM_HOME := $(ROOT)/build/xschem/home
 
@@ -46,6 +49,7 @@ build/gds/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< $(ROOT)/$@ > magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS for $*, see build/layout/$*/magic.log"; exit 1; }
+	@if [ -n "$(RESISTORS_$*)" ]; then $(PYTHON_EXE) layout/resistor_layers.py $@ $(RESISTORS_$*); fi
 
 # main job: the whole front end counting eight injections at tt
 main: build

@@ -79,18 +79,6 @@ C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R13 w=20u l=167.2u model=rhigh body=V
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l35 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {REF unit, 11.4 kOhm, 3340 um2} 1140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l37 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {SENSE route} 1540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l39 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {REF route} 1940 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l41 sig_type=std_logic lab=VCB}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {VCB route} -60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 900 0 0 {name=R14 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l43 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l44 sig_type=std_logic lab=KGR}

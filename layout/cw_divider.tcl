@@ -1,0 +1,258 @@
+# cw_divider layout
+
+proc gen {name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell {*}$args
+    select cell $name
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# vertical wire of the given width centred on x
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# horizontal wire of the given width centred on y
+proc hwire {layer y x1 x2 {width 0.5}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# contact centred on (x, y)
+proc via {layer x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+load cw_divider -silent
+snap internal
+
+# sense ladder: eight rhigh units of 7 x 179 um, each resistor of the
+# schematic as two units in series, a dummy at each end
+# columns: dummy, R2a, R1a, R3a, R3b, R1b, R2b, dummy
+gen xsense 0 0 sg13g2::rhigh xsense w 7 l 179 m 1 nx 8 bar 0 guard 1 snake 0
+proc sense_x {column} { return [expr {4.52 + 7.48 * $column}] }
+set sense_bottom 1.21
+set sense_top 180.69
+
+# compensation capacitor, top plate to CAT
+gen xcomp 20 -30 sg13g2::cap_cmim xcomp w 12.75 l 12.75
+
+# sense ladder bottom heads: SENSE at -3, CAT at -5, VSS at -7
+foreach {column level} {0 -7 1 -3 2 -5 3 -3 4 -7 5 -3 6 -7 7 -7} {
+    set x [sense_x $column]
+    vwire metal2 $x $sense_bottom $level
+    via via2 $x $level
+}
+hwire metal3 -3 [sense_x 1] [sense_x 5]
+hwire metal3 -5 16.5 [sense_x 2]
+hwire metal3 -7 -2.5 [sense_x 7]
+
+# sense ladder top heads: R3 bridged, R1 at 184, R2 at 186, dummies to VSS at 188
+rect metal2 [expr {[sense_x 3] + 3.43}] 180.505 [expr {[sense_x 4] - 3.43}] 180.875
+foreach {column level} {2 184 5 184 1 186 6 186 0 188 7 188} {
+    set x [sense_x $column]
+    vwire metal2 $x $sense_top $level
+    via via2 $x $level
+}
+hwire metal3 184 [sense_x 2] [sense_x 5]
+hwire metal3 186 [sense_x 1] [sense_x 6]
+hwire metal3 188 -2.5 [sense_x 7]
+
+# VSS spine on Metal4 joining the bars and the ring
+vwire metal4 -2.2 -7.25 188.25 0.6
+via via3 -2.2 -7
+via via3 -2.2 188
+rect metal1 -2.6 89.5 0.54 91.5
+rect metal2 -2.6 89.5 -1.8 91.5
+via via1 -2.2 90.0
+via via2 -2.2 91.0
+rect metal3 -2.6 90.6 -1.8 91.4
+via via3 -2.2 91.0 0.3
+
+# SENSE to the bottom plate on Metal5
+via via3 36.8 -3.0
+vwire metal4 36.8 -2.7 -21.6 0.6
+via via4 36.8 -21.2
+rect metal5 33.5 -21.7 37.3 -20.7
+
+# CAT to the top plate on TopMetal1
+via via3 16.7 -5.0
+vwire metal4 16.7 -4.7 -23.6 0.6
+rect metal4 16.1 -23.6 17.3 -21.9
+via via4 16.7 -22.7
+rect metal5 15.4 -24.0 18.0 -21.5
+via via5 16.7 -22.75 0.9
+rect metal6 14.9 -24.6 22.0 -20.9
+
+# REF ladder: nine rhigh units of 20 x 167.2 um in a serpentine between
+# dummies, the 34.4 um head unit below it
+gen xref 80 0 sg13g2::rhigh xref w 20 l 167.2 m 1 nx 11 bar 0 guard 1 snake 0
+gen xtop 80 -45 sg13g2::rhigh xtop w 20 l 34.4 m 1 nx 1 bar 0 guard 1 snake 0
+proc ref_x {column} { return [expr {91.02 + 20.48 * $column}] }
+set ref_bottom 1.21
+set ref_top 168.89
+
+# serpentine bridges: tap7, VCB, REF, tap1 below; tap8, tap6, tap4, tap2 above
+foreach column {2 4 6 8} {
+    rect metal2 [expr {[ref_x $column] + 9.93}] 1.025 [expr {[ref_x [expr {$column + 1}]] - 9.93}] 1.395
+}
+foreach column {1 3 5 7} {
+    rect metal2 [expr {[ref_x $column] + 9.93}] 168.705 [expr {[ref_x [expr {$column + 1}]] - 9.93}] 169.075
+}
+
+# dummies and the ladder foot to VSS
+foreach column {0 10} {
+    vwire metal2 [ref_x $column] $ref_bottom -7
+    via via2 [ref_x $column] -7
+}
+foreach column {0 9 10} {
+    vwire metal2 [ref_x $column] $ref_top 175
+    via via2 [ref_x $column] 175
+}
+hwire metal3 -7 [sense_x 7] 310.3
+hwire metal3 175 [ref_x 0] 310.3
+vwire metal4 310.0 -7.3 175.3 0.6
+via via3 310.0 -7
+via via3 310.0 175
+
+# REF ladder ring to the spine
+rect metal1 306.3 80.0 310.6 82.0
+rect metal2 308.6 80.0 310.6 82.0
+via via1 309.0 80.5
+via via2 309.0 81.5
+rect metal3 308.6 81.0 310.6 82.0
+via via3 310.0 81.5
+
+# VCB and REF taps
+set vcb_x [expr {([ref_x 4] + [ref_x 5]) / 2.0}]
+set ref_tap_x [expr {([ref_x 6] + [ref_x 7]) / 2.0}]
+vwire metal2 $vcb_x $ref_bottom -12.0
+vwire metal2 $ref_tap_x $ref_bottom -12.0
+
+# tap9: ladder head unit top to the first serpentine unit
+vwire metal2 [ref_x 1] $ref_bottom -9.2
+hwire metal2 -9.1 98.0 [expr {[ref_x 1] + 0.2}] 0.4
+
+# head unit ring to VSS
+rect metal1 77.0 -30.0 80.54 -28.0
+rect metal2 77.0 -30.0 78.4 -28.0
+via via1 77.4 -29.5
+via via2 77.4 -28.5
+rect metal3 77.0 -29.0 78.4 -28.0
+via via3 77.9 -28.5
+vwire metal4 77.9 -28.8 -6.7 0.6
+via via3 77.9 -7
+
+# keeper replica gate pull-up: 0.5 x 300 um as six 50 um units in series
+gen xpull 110 -65 sg13g2::rhigh xpull w 0.5 l 50 m 1 nx 6 bar 0 guard 1 snake 0
+proc pull_x {column} { return [expr {111.27 + 0.98 * $column}] }
+foreach column {1 3} {
+    rect metal2 [expr {[pull_x $column] + 0.18}] -63.975 [expr {[pull_x [expr {$column + 1}]] - 0.18}] -63.605
+}
+foreach column {0 2 4} {
+    rect metal2 [expr {[pull_x $column] + 0.18}] -13.495 [expr {[pull_x [expr {$column + 1}]] - 0.18}] -13.125
+}
+rect metal1 116.9 -30.0 120.0 -28.0
+rect metal2 118.6 -30.0 120.0 -28.0
+via via1 119.0 -29.5
+via via2 119.0 -28.5
+rect metal3 118.6 -29.0 120.0 -28.0
+via via3 119.5 -28.5
+vwire metal4 119.5 -28.8 -6.7 0.6
+via via3 119.5 -7
+
+# keeper replica (2 um, 2 um) and the gate clamp (8 um)
+gen xrep1 125 -62 sg13g2::sg13_hv_pmos xrep1 w 2 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
+gen xrep2 133 -62 sg13g2::sg13_hv_pmos xrep2 w 2 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
+gen xclamp 141 -62 sg13g2::sg13_hv_pmos xclamp w 8 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
+
+# each PMOS has its bulk on its source
+foreach origin {125 133 141} {
+    rect metal1 [expr {$origin + 2.26}] -60.0 [expr {$origin + 2.54}] -59.4
+}
+
+# upper gate contacts grown across the contactless ring side to 0.09 um2
+foreach {origin height} {125 4.72 133 4.72 141 10.72} {
+    set top [expr {-62.0 + $height}]
+    rect metal1 [expr {$origin + 1.48}] [expr {$top - 1.245}] [expr {$origin + 1.91}] [expr {$top + 0.2}]
+}
+
+# drain and source stubs up to their bars, gate stubs down
+proc stub_up {x from level} {
+    rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $level
+    rect metal2 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+    via via2 $x $level
+}
+# The gate leaves its lower contact on Metal1 across the ring side that
+# has no contacts, and goes down on Metal2 outside the ring.
+proc stub_gate {x level} {
+    rect metal1 [expr {$x - 0.215}] -62.8 [expr {$x + 0.215}] -60.9
+    via via1 $x -62.5
+    rect metal2 [expr {$x - 0.2}] $level [expr {$x + 0.2}] -62.3
+    via via2 $x $level
+}
+
+# replica_mid
+stub_up 126.28 -58.7 -48.0
+stub_up 135.11 -58.7 -48.0
+hwire metal3 -48.0 126.08 135.31 0.4
+
+# ladder_top to the head unit
+stub_up 134.28 -58.7 -46.5
+hwire metal3 -46.5 89.8 134.48 0.4
+via via2 90.0 -46.5
+vwire metal2 90.0 -46.7 -43.7
+
+# VREC
+stub_up 127.11 -58.7 -43.0
+hwire metal3 -43.0 126.91 148.3 0.4
+via via3 148.0 -43.0
+vwire metal4 148.0 -42.7 -70.3 0.6
+via via3 148.0 -70.0
+vwire metal2 [pull_x 0] -63.79 -70.2
+via via2 [pull_x 0] -70.0
+hwire metal3 -70.0 [expr {[pull_x 0] - 0.2}] 148.3 0.4
+
+# KGR
+stub_up 143.11 -52.7 -44.5
+hwire metal3 -44.5 142.91 146.3 0.4
+via via3 146.0 -44.5
+vwire metal4 146.0 -44.2 -66.3 0.6
+via via3 146.0 -66.0
+vwire metal2 [pull_x 5] -63.79 -66.2
+via via2 [pull_x 5] -66.0
+stub_gate 126.695 -66.0
+hwire metal3 -66.0 [expr {[pull_x 5] - 0.2}] 146.3 0.4
+
+# VMID to both gates
+stub_gate 134.695 -68.0
+stub_gate 142.695 -68.0
+hwire metal3 -68.0 134.5 150.0 0.4
+
+# clamp drain to VSS
+stub_up 142.28 -52.7 -7.0
+
+pin CAT metal3 [expr {[sense_x 2] - 1.0}] -5.25 [sense_x 2] -4.75
+pin SENSE metal3 30.0 -3.25 32.0 -2.75
+pin VSS metal3 20.0 -7.25 22.0 -6.75
+pin VREC metal3 112.0 -70.2 114.0 -69.8
+pin VMID metal3 148.6 -68.2 150.0 -67.8
+pin REF metal2 [expr {$ref_tap_x - 0.2}] -12.0 [expr {$ref_tap_x + 0.2}] -11.0
+pin VCB metal2 [expr {$vcb_x - 0.2}] -12.0 [expr {$vcb_x + 0.2}] -11.0
+
+gds write [lindex $argv end]
+quit -noprompt
