@@ -1,5 +1,4 @@
 divider block bench: SENSE after a cathode step
-vdd33 vdd33 0 {vdd}
 vrec_source vrec 0 {vrec}
 
 * keeper replica gate levels as cw_recharge_gate sets them
@@ -7,13 +6,12 @@ vvmid vmid_src 0 {0.38*vrec}
 rvmid vmid_src vmid 1k
 cvmid vmid 0 20p
 
-* divider loaded by the comparator it feeds
+* divider loaded as the comparator loads it: 16 npn bases of about 5 fF
+* each on SENSE and REF, cascode gates on VCB
 xdivider cat vrec 0 vmid sense ref vcb cw_divider
-xcomparator sense ref vcb detb vdd33 0 nbias pbias pd33 pd33b cw_comparator
-xbias vdd33 0 pd33 pd33b nbias pbias cw_bias
-cdetb detb 0 60f
-vpd33 pd33 0 0
-vpd33b pd33b 0 {vdd}
+csense sense 0 80f
+cref ref 0 80f
+cvcb vcb 0 200f
 
 * CAT held at 0 V until REF has settled, then a 1 ns rise to VREC through
 * the recharge stack's on-resistance
@@ -25,9 +23,10 @@ set num_threads=1
 tran 10p 700n 0 50p
 
 * SENSE against its final ratio to CAT, referred to the cathode
-let ratio = v(sense) / v(cat)
-meas tran ratio_final avg ratio from=690n to=700n
-let error_mv = (ratio / ratio_final - 1) * v(cat) * 1000
+meas tran sense_final avg v(sense) from=690n to=700n
+meas tran cat_final avg v(cat) from=690n to=700n
+let ratio_final = sense_final / cat_final
+let error_mv = (v(sense) - ratio_final * v(cat)) / ratio_final * 1000
 meas tran below min error_mv from=601.5n to=700n
 meas tran above max error_mv from=601.5n to=700n
 let undershoot_mv = -below

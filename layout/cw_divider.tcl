@@ -48,8 +48,12 @@ proc sense_x {column} { return [expr {4.52 + 7.48 * $column}] }
 set sense_bottom 1.21
 set sense_top 180.69
 
-# compensation capacitor, top plate to CAT
-gen xcomp 20 -30 sg13g2::cap_cmim xcomp w 12.75 l 12.75
+# compensation capacitors, top plates to CAT: C1 across the ladder, C2 to
+# C4 on the middle of each two-unit resistor
+gen xcomp 20 -30 sg13g2::cap_cmim xcomp w 11 l 11
+gen xcompr1 12 194 sg13g2::cap_cmim xcompr1 w 12.3 l 12.3
+gen xcompr2 44 194 sg13g2::cap_cmim xcompr2 w 3.9 l 3.9
+gen xcompr3 52 194 sg13g2::cap_cmim xcompr3 w 3.9 l 3.9
 
 # sense ladder bottom heads: SENSE at -3, CAT at -5, VSS at -7
 foreach {column level} {0 -7 1 -3 2 -5 3 -3 4 -7 5 -3 6 -7 7 -7} {
@@ -87,7 +91,7 @@ via via3 -2.2 91.0 0.3
 via via3 36.8 -3.0
 vwire metal4 36.8 -2.7 -21.6 0.6
 via via4 36.8 -21.2
-rect metal5 33.5 -21.7 37.3 -20.7
+rect metal5 31.8 -21.7 37.3 -20.7
 
 # CAT to the top plate on TopMetal1
 via via3 16.7 -5.0
@@ -245,6 +249,32 @@ hwire metal3 -68.0 134.5 150.0 0.4
 
 # clamp drain to VSS
 stub_up 142.28 -52.7 -7.0
+
+# middle nodes to the bottom plates
+via via3 20.0 184
+vwire metal4 20.0 183.7 193.3 0.6
+via via4 20.0 193
+rect metal5 19.6 192.6 20.4 194.4
+via via3 46.5 186
+vwire metal4 46.5 185.7 193.3 0.6
+via via4 46.5 193
+rect metal5 46.1 192.6 46.9 194.4
+set r3_middle [expr {([sense_x 3] + [sense_x 4]) / 2.0}]
+vwire metal2 $r3_middle 180.7 190.2
+via via2 $r3_middle 190
+hwire metal3 190 [expr {$r3_middle - 0.2}] 54.7 0.4
+via via3 54.5 190
+vwire metal4 54.5 189.7 193.3 0.6
+via via4 54.5 193
+rect metal5 54.1 192.6 54.9 194.4
+
+# CAT on TopMetal1 to every top plate
+rect metal6 15.0 206.0 17.0 212.0
+rect metal6 45.5 198.0 47.5 212.0
+rect metal6 53.5 198.0 55.5 212.0
+rect metal6 15.0 210.0 66.0 212.0
+rect metal6 64.0 -24.6 66.0 212.0
+rect metal6 30.0 -24.6 66.0 -22.6
 
 pin CAT metal3 [expr {[sense_x 2] - 1.0}] -5.25 [sense_x 2] -4.75
 pin SENSE metal3 30.0 -3.25 32.0 -2.75

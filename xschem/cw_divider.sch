@@ -11,22 +11,46 @@ C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=VMID}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=SENSE}
 C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=REF}
 C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=VCB}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=7u l=358u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=CAT}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=SENSE}
-T {sense top, 70 kOhm, 2500 um2} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R2 w=7u l=358u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1A w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=lR1Aa sig_type=std_logic lab=CAT}
+C {devices/lab_pin.sym} 0 30 0 0 {name=lR1Ab sig_type=std_logic lab=R1M}
+T {sense top, half of 70 kOhm, 1250 um2} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R2A w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=lR2Aa sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 400 30 0 0 {name=lR2Ab sig_type=std_logic lab=R2M}
 T {sense bottom, one of two in parallel} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R3 w=7u l=358u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l5 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {sense bottom, one of two in parallel} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=12.75u l=12.75u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l7 sig_type=std_logic lab=CAT}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l8 sig_type=std_logic lab=SENSE}
-T {0.244 pF, high-frequency ratio above 1/3 at cap bcs} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R3A w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=lR3Aa sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 800 30 0 0 {name=lR3Ab sig_type=std_logic lab=R3M}
+T {sense bottom, the other of two} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=lC1a sig_type=std_logic lab=CAT}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=lC1b sig_type=std_logic lab=SENSE}
+T {0.18 pF, ratio above 1/3 at cap bcs} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=R1B w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=lR1Ba sig_type=std_logic lab=R1M}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=lR1Bb sig_type=std_logic lab=SENSE}
+T {sense top, second half} -60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=R2B w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=lR2Ba sig_type=std_logic lab=R2M}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=lR2Bb sig_type=std_logic lab=VSS}
+T {second half} 340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=R3B w=7u l=179u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=lR3Ba sig_type=std_logic lab=R3M}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=lR3Bb sig_type=std_logic lab=VSS}
+T {second half} 740 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2 model=cap_cmim w=12.3u l=12.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=lC2a sig_type=std_logic lab=CAT}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=lC2b sig_type=std_logic lab=R1M}
+T {0.23 pF, R1M at its DC share, twice its body cap} -60 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C3 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=lC3a sig_type=std_logic lab=CAT}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=lC3b sig_type=std_logic lab=R2M}
+T {23 fF, R2M at one sixth of CAT} 340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C4 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=lC4a sig_type=std_logic lab=CAT}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=lC4b sig_type=std_logic lab=R3M}
+T {23 fF, R3M at one sixth of CAT} 740 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l9 sig_type=std_logic lab=VREC}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l10 sig_type=std_logic lab=KGR}
