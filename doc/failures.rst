@@ -51,8 +51,11 @@ Halving the sense-ladder current made the offset worse
 Wide mirror fingers carry about 25% less current per um
    This is a narrow-width effect of the hv devices. The bias masters use 1 um (NMOS) and 2 um (PMOS) fingers, and every consumer of NBIAS and PBIAS must use the same fingers.
 
-SENSE settles from below after a recharge (open)
-   After the last comparator change, the settle bench shows SENSE rising to only about 0.24 of CAT on a 1.2 ns recharge from 0 V and settling from below, 0.35 V (ff_hot) to 1.68 V (ss_cold) cathode-referred below its final value. The input npns come out of cut-off on that edge and load SENSE. The cause is not isolated yet, and the row stands in ``signoff/pending``. The whole-circuit benches still re-arm at every corner.
+SENSE settled from below after a recharge
+   The settle bench recharged at 50 ns, when the REF ladder had not settled (REF at 0.50 V instead of 1.53 V), so the sense npns saturated and loaded SENSE. With the recharge moved to 600 ns, after REF has settled, the undershoot is 4.5 mV at tt (settle bench, schematic). Every bench that judges the threshold or a count cycle now fails unless REF moved by 1 mV or less in the 200 ns before its first event.
+
+A sense-ladder resistor hid an uncompensated inner node
+   Each sense-ladder resistor was one rhigh device, whose model puts half of its body capacitance at each end, so the simulated divider had no inner node. Drawn as two units in series, or simulated as four (development bench of the divider alone with an ideal 5 V step through 150 Ohm), SENSE undershot its final value by 137 mV (ss_hot) to 183 mV cathode-referred (ff_hot), more than the 100 mV threshold. The middle of each resistor now has its own cap_cmim to CAT, sized at twice its body capacitance on the top resistor and one fifth of it on the bottom ones, and C1 is 11 um square. On the extracted divider the undershoot after a cathode step is 2.5 mV or less at every corner (signoff/cw_divider.toml).
 
 npn13G2 operating point fails in the cold
    With every rail up at time zero and the comparator asleep, the npn13G2 devices sit at zero current and the operating point at ss_cold fails with 'timestep too small'. The benches now ramp the rails from 0 V in 20 ns with PD high, which gives a trivial operating point.
@@ -68,3 +71,15 @@ Count unknown in d_cosim
 
 Planted toggle fault not caught at first
    With the behavioural front end's PULSE delay fixed at 4 to 6 ns, paired pulses always fell into different clock periods. The model now draws its delay from 1 to 9 ns, so PULSE lands at every clock phase.
+
+Layout
+------
+
+Generated MOS devices broke the kit's rules with some options
+   With gate contacts on one side only (topc or botc 0) the generator moves the gate 0.19 um towards the guard ring, and the ring's pSD then sits closer than 0.30 um to the gate (pSD.j, pSD.i). Gate vias (viagate 100) put 0.23 um Metal2 pads 0.20 um from the drain and source strips (M2.b). The devices now keep contacts on both gate ends without gate vias, and the PMOS rings drop their contacts and Metal1 on the side that the gate leaves through.
+
+Resistors drawn by Magic were no devices to LVS
+   Magic writes rhigh without its EXTBlock and nSD layers. layout/resistor_layers.py adds both over every resistor body after Magic has written the GDS, with gaps under the 0.31 um EXTBlock space closed between the units of an array.
+
+Waveforms of the quench bench were read on a wrong time axis
+   With a maximum time step on the tran line and ``.options interp``, ngspice 45 wrote a raw file whose time axis stopped at 310 ns and then jumped to the end, and the post script found no second avalanche. The bench now writes every time step.
