@@ -1,0 +1,113 @@
+# cw_recharge layout
+
+proc gen {name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell {*}$args
+    select cell $name
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {layer x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# A generated PMOS with a ring that is its bulk; the gates are joined on
+# Metal1 at both ends, without gate vias, which sit 0.20 um from the strips.
+proc pmos {name x y width fingers} {
+    gen $name $x $y sg13g2::sg13_hv_pmos $name w $width l 0.45 nf $fingers m 1 \
+        guard 1 full_metal 1 conn_gates 1 topc 1 botc 1 viagate 0
+}
+
+# centre of drain or source strip i, ring outer width, ring height
+proc strip {x i} { return [expr {$x + 1.28 + 0.83 * $i}] }
+proc ring_width {fingers} { return [expr {2.56 + 0.83 * $fingers}] }
+
+# connect strips i0, i0+2, ... of a device to a Metal3 bar at y
+proc tap {x fingers first y} {
+    for {set i $first} {$i <= $fingers} {incr i 2} {
+        via via2 [strip $x $i] $y
+    }
+}
+
+# ring to a Metal3 bar through a landing beside the ring side at xring
+proc ring_tie {xring xout y} {
+    rect metal1 [expr {min($xring, $xout - 0.5)}] [expr {$y - 0.5}] [expr {max($xring, $xout + 0.5)}] [expr {$y + 0.5}]
+    rect metal2 [expr {$xout - 0.5}] [expr {$y - 0.5}] [expr {$xout + 0.5}] [expr {$y + 0.5}]
+    via via1 [expr {$xout - 0.2}] [expr {$y - 0.2}]
+    via via2 [expr {$xout + 0.2}] [expr {$y + 0.2}]
+}
+
+load cw_recharge -silent
+snap internal
+
+# switch: 100 um in 10 fingers; keeper: 32 um in 4 fingers; both with
+# their bulk on VREC. Cascode: 110 um in 10 fingers, bulk on RM.
+set switch_w 10
+set switch_nf 10
+set keeper_w 8
+set keeper_nf 4
+set cascode_w 11
+set cascode_nf 10
+set keeper_x [expr {[ring_width $switch_nf] + 3.0}]
+set cascode_y [expr {$switch_w + 2.72 + 3.5}]
+pmos xswitch 0 0 $switch_w $switch_nf
+pmos xkeeper $keeper_x 0 $keeper_w $keeper_nf
+pmos xcascode 0 $cascode_y $cascode_w $cascode_nf
+
+# VREC: sources of switch and keeper, and both rings
+set vrec_y 2.5
+tap 0 $switch_nf 1 $vrec_y
+tap $keeper_x $keeper_nf 1 $vrec_y
+ring_tie 0.85 -1.0 $vrec_y
+set keeper_right [expr {$keeper_x + [ring_width $keeper_nf] - 0.69}]
+ring_tie [expr {$keeper_right - 0.16}] [expr {$keeper_right + 1.5}] $vrec_y
+rect metal3 -1.5 [expr {$vrec_y - 0.25}] [expr {$keeper_right + 2.0}] [expr {$vrec_y + 0.25}]
+
+# RM: drains of switch and keeper, cascode sources and its ring
+set rm_low 8.5
+tap 0 $switch_nf 0 $rm_low
+tap $keeper_x $keeper_nf 0 $rm_low
+set switch_right [expr {[ring_width $switch_nf] - 0.69}]
+rect metal3 [strip 0 0] [expr {$rm_low - 0.25}] [strip $keeper_x $keeper_nf] [expr {$rm_low + 0.25}]
+set rm_high [expr {$cascode_y + 2.5}]
+tap 0 $cascode_nf 1 $rm_high
+ring_tie [expr {$switch_right - 0.16}] [expr {$switch_right + 1.5}] $rm_high
+rect metal3 [strip 0 1] [expr {$rm_high - 0.25}] [expr {$switch_right + 2.0}] [expr {$rm_high + 0.25}]
+set rm_x [expr {$switch_right + 1.5}]
+via via3 $rm_x $rm_low
+via via3 $rm_x $rm_high
+rect metal4 [expr {$rm_x - 0.3}] [expr {$rm_low - 0.3}] [expr {$rm_x + 0.3}] [expr {$rm_high + 0.3}]
+
+# CAT: cascode drains
+set cat_y [expr {$cascode_y + $cascode_w + 0.5}]
+tap 0 $cascode_nf 0 $cat_y
+rect metal3 [expr {[strip 0 0] - 0.2}] [expr {$cat_y - 0.25}] [expr {[strip 0 $cascode_nf] + 0.2}] [expr {$cat_y + 0.25}]
+
+# substrate tie for the VSS port
+rect hvpsd -3.4 -3.4 -2.0 -2.0
+rect hvpsc -3.0 -3.0 -2.4 -2.4
+rect metal1 -3.1 -3.1 -2.3 -2.3
+
+# ports
+pin VREC metal3 -1.5 [expr {$vrec_y - 0.25}] -0.5 [expr {$vrec_y + 0.25}]
+pin CAT metal3 3.0 [expr {$cat_y - 0.25}] 5.0 [expr {$cat_y + 0.25}]
+pin RG metal1 2.0 1.06 4.0 1.22
+pin KG metal1 [expr {$keeper_x + 1.5}] 1.06 [expr {$keeper_x + 3.0}] 1.22
+pin VMID metal1 2.0 [expr {$cascode_y + 1.06}] 4.0 [expr {$cascode_y + 1.22}]
+pin VSS metal1 -3.1 -3.1 -2.3 -2.3
+
+gds write [lindex $argv end]
+quit -noprompt
