@@ -179,76 +179,90 @@ via via3 119.5 -28.5
 vwire metal4 119.5 -28.8 -6.7 0.6
 via via3 119.5 -7
 
-# keeper replica (2 um, 2 um) and the gate clamp (8 um)
-gen xrep1 125 -62 sg13g2::sg13_hv_pmos xrep1 w 2 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
-gen xrep2 133 -62 sg13g2::sg13_hv_pmos xrep2 w 2 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
-gen xclamp 141 -62 sg13g2::sg13_hv_pmos xclamp w 8 l 0.45 nf 1 m 1 guard 1 full_metal 0 gbc 0 gtc 0 viagate 0
-
-# each PMOS has its bulk on its source
-foreach origin {125 133 141} {
-    rect metal1 [expr {$origin + 2.26}] -60.0 [expr {$origin + 2.54}] -59.4
+# keeper replica (32 um in 4 fingers, cascode 110 um in 10 fingers, as the
+# keeper and the recharge cascode) and the gate clamp (8 um). The rings
+# carry contacts on their sides only, so each gate leaves its lower bar
+# on Metal1 across the ring.
+proc pmos {name x y width fingers} {
+    gen $name $x $y sg13g2::sg13_hv_pmos $name w $width l 0.45 nf $fingers m 1 \
+        guard 1 full_metal 0 gbc 0 gtc 0 conn_gates 1 topc 1 botc 1 viagate 0
 }
-
-# upper gate contacts grown across the contactless ring side to 0.09 um2
-foreach {origin height} {125 4.72 133 4.72 141 10.72} {
-    set top [expr {-62.0 + $height}]
-    rect metal1 [expr {$origin + 1.48}] [expr {$top - 1.245}] [expr {$origin + 1.91}] [expr {$top + 0.2}]
+proc pstrip {x i} { return [expr {$x + 1.28 + 0.83 * $i}] }
+proc pwidth {fingers} { return [expr {2.56 + 0.83 * $fingers}] }
+proc ptap {x fingers first y} {
+    for {set i $first} {$i <= $fingers} {incr i 2} {
+        rect via2 [expr {[pstrip $x $i] - 0.1}] [expr {$y - 0.2}] [expr {[pstrip $x $i] + 0.1}] [expr {$y + 0.2}]
+    }
 }
-
-# drain and source stubs up to their bars, gate stubs down
-proc stub_up {x from level} {
-    rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $level
-    rect metal2 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+# ring side at xring to a Metal3 bar at y through a landing at xout
+proc ring_tie {xring xout y} {
+    rect metal1 [expr {min($xring, $xout - 0.5)}] [expr {$y - 0.5}] [expr {max($xring, $xout + 0.5)}] [expr {$y + 0.5}]
+    rect metal2 [expr {$xout - 0.5}] [expr {$y - 0.5}] [expr {$xout + 0.5}] [expr {$y + 0.5}]
+    via via1 [expr {$xout - 0.2}] [expr {$y - 0.2}]
+    via via2 [expr {$xout + 0.2}] [expr {$y + 0.2}]
+}
+# gate from the lower bar down to a Metal3 bar at level
+proc gate_drop {x y level} {
+    rect metal1 [expr {$x - 0.215}] [expr {$y - 2.0}] [expr {$x + 0.215}] [expr {$y + 0.08}]
+    via via1 $x [expr {$y - 1.7}]
+    rect metal2 [expr {$x - 0.2}] [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$y - 1.5}]
     via via2 $x $level
 }
-# The gate leaves its lower contact on Metal1 across the ring side that
-# has no contacts, and goes down on Metal2 outside the ring.
-proc stub_gate {x level} {
-    rect metal1 [expr {$x - 0.215}] -62.8 [expr {$x + 0.215}] -60.9
-    via via1 $x -62.5
-    rect metal2 [expr {$x - 0.2}] $level [expr {$x + 0.2}] -62.3
-    via via2 $x $level
-}
 
-# replica_mid
-stub_up 126.28 -58.7 -48.0
-stub_up 135.11 -58.7 -48.0
-hwire metal3 -48.0 126.08 135.31 0.4
+set py -75.0
+set rep1_x 125.0
+set rep2_x 134.0
+set clamp_x 148.0
+pmos xrep1 $rep1_x $py 8 4
+pmos xrep2 $rep2_x $py 11 10
+pmos xclamp $clamp_x $py 8 1
 
-# ladder_top to the head unit
-stub_up 134.28 -58.7 -46.5
-hwire metal3 -46.5 89.8 134.48 0.4
-via via2 90.0 -46.5
-vwire metal2 90.0 -46.7 -43.7
+# replica_mid: keeper replica drains, cascode replica sources and its ring
+ptap $rep1_x 4 0 -73.0
+ptap $rep2_x 10 1 -73.0
+set rep2_ring [expr {$rep2_x + [pwidth 10] - 0.77}]
+ring_tie $rep2_ring [expr {$rep2_ring + 1.6}] -73.0
+hwire metal3 -73.0 [expr {[pstrip $rep1_x 0] - 0.2}] [expr {$rep2_ring + 2.1}] 0.4
 
-# VREC
-stub_up 127.11 -58.7 -43.0
-hwire metal3 -43.0 126.91 148.3 0.4
-via via3 148.0 -43.0
-vwire metal4 148.0 -42.7 -70.3 0.6
-via via3 148.0 -70.0
-vwire metal2 [pull_x 0] -63.79 -70.2
-via via2 [pull_x 0] -70.0
-hwire metal3 -70.0 [expr {[pull_x 0] - 0.2}] 148.3 0.4
+# VREC: keeper replica sources and ring, pull-up top
+ptap $rep1_x 4 1 -71.5
+set rep1_ring [expr {$rep1_x + [pwidth 4] - 0.77}]
+ring_tie $rep1_ring [expr {$rep1_ring + 1.6}] -71.5
+vwire metal2 [pull_x 0] -63.79 -71.7
+via via2 [pull_x 0] -71.5
+hwire metal3 -71.5 [expr {[pull_x 0] - 0.2}] [expr {$rep1_ring + 2.1}] 0.4
 
-# KGR
-stub_up 143.11 -52.7 -44.5
-hwire metal3 -44.5 142.91 146.3 0.4
-via via3 146.0 -44.5
-vwire metal4 146.0 -44.2 -66.3 0.6
-via via3 146.0 -66.0
-vwire metal2 [pull_x 5] -63.79 -66.2
-via via2 [pull_x 5] -66.0
-stub_gate 126.695 -66.0
-hwire metal3 -66.0 [expr {[pull_x 5] - 0.2}] 146.3 0.4
+# ladder_top: cascode replica drains to the head unit
+ptap $rep2_x 10 0 -63.5
+hwire metal3 -63.5 89.8 [expr {[pstrip $rep2_x 10] + 0.2}] 0.4
+via via2 90.0 -63.5
+vwire metal2 90.0 -63.7 -43.7
 
-# VMID to both gates
-stub_gate 134.695 -68.0
-stub_gate 142.695 -68.0
-hwire metal3 -68.0 134.5 150.0 0.4
+# KGR: pull-up foot, keeper replica gate, clamp source and ring
+vwire metal2 [pull_x 5] -63.79 -78.2
+via via2 [pull_x 5] -78.0
+gate_drop 127.5 [expr {$py + 1.14}] -78.0
+ptap $clamp_x 1 1 -70.0
+set clamp_ring [expr {$clamp_x + [pwidth 1] - 0.77}]
+ring_tie $clamp_ring [expr {$clamp_ring + 1.6}] -70.0
+hwire metal3 -70.0 [expr {[pstrip $clamp_x 1] - 0.2}] [expr {$clamp_ring + 2.1}] 0.4
+set kgr_x [expr {$clamp_ring + 1.8}]
+via via3 $kgr_x -70.0
+vwire metal4 $kgr_x -69.7 -78.3 0.6
+via via3 $kgr_x -78.0
+hwire metal3 -78.0 [expr {[pull_x 5] - 0.2}] [expr {$kgr_x + 0.3}] 0.4
+
+# VMID: cascode replica and clamp gates
+gate_drop 139.5 [expr {$py + 1.14}] -80.0
+gate_drop [expr {$clamp_x + 1.695}] [expr {$py + 1.14}] -80.0
+hwire metal3 -80.0 139.3 [expr {$kgr_x + 1.5}] 0.4
 
 # clamp drain to VSS
-stub_up 142.28 -52.7 -7.0
+ptap $clamp_x 1 0 -67.0
+hwire metal3 -67.0 146.2 [expr {[pstrip $clamp_x 0] + 0.2}] 0.4
+via via3 146.5 -67.0
+vwire metal4 146.5 -67.3 -6.7 0.6
+via via3 146.5 -7.0
 
 # middle nodes to the bottom plates
 via via3 20.0 184
@@ -279,8 +293,8 @@ rect metal6 30.0 -24.6 66.0 -22.6
 pin CAT metal3 [expr {[sense_x 2] - 1.0}] -5.25 [sense_x 2] -4.75
 pin SENSE metal3 30.0 -3.25 32.0 -2.75
 pin VSS metal3 20.0 -7.25 22.0 -6.75
-pin VREC metal3 112.0 -70.2 114.0 -69.8
-pin VMID metal3 148.6 -68.2 150.0 -67.8
+pin VREC metal3 112.0 -71.7 114.0 -71.3
+pin VMID metal3 [expr {$kgr_x + 0.5}] -80.2 [expr {$kgr_x + 1.5}] -79.8
 pin REF metal2 [expr {$ref_tap_x - 0.2}] -12.0 [expr {$ref_tap_x + 0.2}] -11.0
 pin VCB metal2 [expr {$vcb_x - 0.2}] -12.0 [expr {$vcb_x + 0.2}] -11.0
 
