@@ -2,7 +2,7 @@ divider block bench: SENSE after a cathode step
 vrec_source vrec 0 {vrec}
 
 * keeper replica gate levels as cw_recharge_gate sets them
-vvmid vmid_src 0 {0.38*vrec}
+vvmid vmid_src 0 {0.34*vrec}
 rvmid vmid_src vmid 1k
 cvmid vmid 0 20p
 

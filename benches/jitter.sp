@@ -12,7 +12,7 @@ vdd33 vdd33 0 {vdd}
 vrec vrec 0 {vrec}
 
 * mid-rail through a real source impedance
-vmid_source vmid_source 0 {0.38*vrec}
+vmid_source vmid_source 0 {0.34*vrec}
 rmid vmid_source vmid 1k
 cmid vmid 0 1p
 
