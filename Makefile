@@ -14,6 +14,7 @@ XSCHEM_HOME := $(ROOT)/build/xschem/home
 all: main
 
 include mk/cosim.mk
+include mk/rearm.mk
 
 # everything the benches read
 build: netlist cosim

@@ -161,9 +161,9 @@ T {rppd, 150 kOhm: spreads 10 percent where rhigh spreads 2x} 1750 840 0 0 0.15 
 C {devices/lab_pin.sym} 1680 850 0 1 {name=l89 lab=WAKE}
 C {devices/lab_pin.sym} 1680 910 0 1 {name=l90 lab=WAKEFOOT}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {490 fF: 78 ns nominal with 150 kOhm} 70 1060 0 0 0.15 0.15 {}
+T {490 fF to VDD33: 78 ns nominal with 150 kOhm, and WAKE rises with the rail, so a power-up with PD low starts as a wake-up} 70 1060 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l91 lab=WAKE}
-C {devices/lab_pin.sym} 0 1130 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l92 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1100 0 0 {name=MP11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wake trip} 490 1060 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1130 0 1 {name=l93 lab=stp_1}
@@ -466,7 +466,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 420 3300 0 0 {name=MN36 l=0.45u w=4u ng=1 m=1 mod
 T {RCH ends on DETB high or the time-out} 490 3260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 3270 0 1 {name=l291 lab=oai_n1}
 C {devices/lab_pin.sym} 400 3300 0 0 {name=l292 lab=RCHI}
-C {devices/lab_pin.sym} 440 3330 0 1 {name=l293 lab=VSS}
+C {devices/lab_pin.sym} 440 3330 0 1 {name=l293 lab=oai_n2}
 C {devices/lab_pin.sym} 440 3300 0 1 {name=l294 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3300 0 0 {name=MP35 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {RCH ends on DETB high or the time-out} 910 3260 0 0 0.15 0.15 {}
@@ -559,15 +559,15 @@ C {devices/lab_pin.sym} 400 3960 0 0 {name=l352 lab=ARM}
 C {devices/lab_pin.sym} 440 3990 0 1 {name=l353 lab=VSS}
 C {devices/lab_pin.sym} 440 3960 0 1 {name=l354 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3960 0 0 {name=MP44 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper off on DETB falling, ahead of the quench} 910 3920 0 0 0.15 0.15 {}
+T {keeper enable: DET at the rail, ARMB at the output, so the inner node cannot be pumped above VDD33} 910 3920 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 3990 0 1 {name=l355 lab=nor_5}
-C {devices/lab_pin.sym} 820 3960 0 0 {name=l356 lab=ARMB}
+C {devices/lab_pin.sym} 820 3960 0 0 {name=l356 lab=DET}
 C {devices/lab_pin.sym} 860 3930 0 1 {name=l357 lab=VDD33}
 C {devices/lab_pin.sym} 860 3960 0 1 {name=l358 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3960 0 0 {name=MP45 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {keeper off on DETB falling, ahead of the quench} 1330 3920 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 3990 0 1 {name=l359 lab=KEN}
-C {devices/lab_pin.sym} 1240 3960 0 0 {name=l360 lab=DET}
+C {devices/lab_pin.sym} 1240 3960 0 0 {name=l360 lab=ARMB}
 C {devices/lab_pin.sym} 1280 3930 0 1 {name=l361 lab=nor_5}
 C {devices/lab_pin.sym} 1280 3960 0 1 {name=l362 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3960 0 0 {name=MN43 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -643,15 +643,15 @@ C {devices/lab_pin.sym} -20 4620 0 0 {name=l408 lab=ARMEDB}
 C {devices/lab_pin.sym} 20 4650 0 1 {name=l409 lab=VSS}
 C {devices/lab_pin.sym} 20 4620 0 1 {name=l410 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 4620 0 0 {name=MP51 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ARMED latch} 490 4580 0 0 0.15 0.15 {}
+T {ARMED latch: the static input sits at the rail, so the inner node cannot be pumped above VDD33} 490 4580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 4650 0 1 {name=l411 lab=nor_7}
-C {devices/lab_pin.sym} 400 4620 0 0 {name=l412 lab=SETARMED}
+C {devices/lab_pin.sym} 400 4620 0 0 {name=l412 lab=ARMED}
 C {devices/lab_pin.sym} 440 4590 0 1 {name=l413 lab=VDD33}
 C {devices/lab_pin.sym} 440 4620 0 1 {name=l414 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 4620 0 0 {name=MP52 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {ARMED latch} 910 4580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 4650 0 1 {name=l415 lab=ARMEDB}
-C {devices/lab_pin.sym} 820 4620 0 0 {name=l416 lab=ARMED}
+C {devices/lab_pin.sym} 820 4620 0 0 {name=l416 lab=SETARMED}
 C {devices/lab_pin.sym} 860 4590 0 1 {name=l417 lab=nor_7}
 C {devices/lab_pin.sym} 860 4620 0 1 {name=l418 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4620 0 0 {name=MN50 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -702,3 +702,15 @@ C {devices/lab_pin.sym} 20 5030 0 1 {name=l447 lab=PULSE}
 C {devices/lab_pin.sym} -20 5060 0 0 {name=l448 lab=PULSEB33}
 C {devices/lab_pin.sym} 20 5090 0 1 {name=l449 lab=VSS}
 C {devices/lab_pin.sym} 20 5060 0 1 {name=l450 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 5060 0 0 {name=MN55 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {no clear while forced: sleep and power-up leave the cycle set} 910 5020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 5030 0 1 {name=l451 lab=oai_n2}
+C {devices/lab_pin.sym} 820 5060 0 0 {name=l452 lab=FORCEB}
+C {devices/lab_pin.sym} 860 5090 0 1 {name=l453 lab=VSS}
+C {devices/lab_pin.sym} 860 5060 0 1 {name=l454 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 5060 0 0 {name=MP56 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {no clear while forced} 1330 5020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 5090 0 1 {name=l455 lab=CLRB}
+C {devices/lab_pin.sym} 1240 5060 0 0 {name=l456 lab=FORCEB}
+C {devices/lab_pin.sym} 1280 5030 0 1 {name=l457 lab=VDD33}
+C {devices/lab_pin.sym} 1280 5060 0 1 {name=l458 lab=VDD33}

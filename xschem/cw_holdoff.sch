@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=QGS}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=QGI}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fast reset: ramp back at VDD33 within 0.5 ns} 1750 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset: ramp back at VDD33 within 0.5 ns, with an edge slow enough not to pump the Schmitt stack} 1750 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l17 lab=HRAMP}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=QGS}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l19 lab=VDD33}
@@ -48,12 +48,10 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=HRAMP}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 lab=QGS}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=HFOOT}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 220 0 0 {name=MN4 l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {starved: 60 uA from NBIAS, 4.5 ns on the ramp} 490 180 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 190 0 1 {name=l25 lab=HFOOT}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l26 lab=NBIAS}
-C {devices/lab_pin.sym} 440 250 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 440 220 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 33 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.5 ns nominal} 490 180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 190 0 1 {name=l25 lab=HFOOT}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sleep: holds the ramp low, hold-off expired} 910 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l29 lab=HRAMP}
@@ -148,8 +146,8 @@ C {devices/lab_pin.sym} 860 850 0 1 {name=l87 lab=RCHS}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l88 lab=RCHI}
 C {devices/lab_pin.sym} 860 910 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 880 0 0 {name=MP11 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fast reset} 1330 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 880 0 0 {name=MP11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset: ramp back at VDD33 within 0.5 ns, with an edge slow enough not to pump the Schmitt stack} 1330 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l91 lab=TRAMP}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l92 lab=RCHS}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l93 lab=VDD33}
@@ -160,12 +158,10 @@ C {devices/lab_pin.sym} 1700 850 0 1 {name=l95 lab=TRAMP}
 C {devices/lab_pin.sym} 1660 880 0 0 {name=l96 lab=RCHS}
 C {devices/lab_pin.sym} 1700 910 0 1 {name=l97 lab=TFOOT}
 C {devices/lab_pin.sym} 1700 880 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MN14 l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {starved: 60 uA from NBIAS, 3 ns time-out} 70 1060 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l99 lab=TFOOT}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l100 lab=NBIAS}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l101 lab=VSS}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R2 w=1u l=110u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 29 kOhm: RC time-out, 3 ns nominal and 2.5 ns or more at ff_hot} 70 1060 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l99 lab=TFOOT}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l101 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=C2 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
 T {28 fF: 3 ns nominal at 60 uA} 490 1060 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1070 0 1 {name=l103 lab=TRAMP}
@@ -206,26 +202,26 @@ C {devices/lab_pin.sym} 860 1350 0 1 {name=l125 lab=VSS}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l126 lab=TTRIP}
 C {devices/lab_pin.sym} 860 1290 0 1 {name=l127 lab=stp_2}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l128 lab=VDD33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1320 0 0 {name=MP15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer} 1330 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1320 0 0 {name=MP15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {time-out buffer} 1330 1280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l129 lab=TTRIPB}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l130 lab=TTRIP}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l131 lab=VDD33}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l132 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1320 0 0 {name=MN18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {buffer} 1750 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1320 0 0 {name=MN18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {time-out buffer} 1750 1280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 1290 0 1 {name=l133 lab=TTRIPB}
 C {devices/lab_pin.sym} 1660 1320 0 0 {name=l134 lab=TTRIP}
 C {devices/lab_pin.sym} 1700 1350 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 1700 1320 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MP16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer} 70 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=MP16 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds TOUT against the CLRB edge coupled through the OAI gates} 70 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l137 lab=TOUT}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l138 lab=TTRIPB}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l139 lab=VDD33}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l140 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1540 0 0 {name=MN19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {buffer} 490 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1540 0 0 {name=MN19 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds TOUT against the CLRB edge coupled through the OAI gates} 490 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1510 0 1 {name=l141 lab=TOUT}
 C {devices/lab_pin.sym} 400 1540 0 0 {name=l142 lab=TTRIPB}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l143 lab=VSS}

@@ -1,0 +1,5 @@
+# Second avalanche swept through the recharge and re-arm at tt
+.PHONY: rearm-sweep
+
+rearm-sweep: build
+	python3 benches/rearm_sweep.py
