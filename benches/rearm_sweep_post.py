@@ -29,7 +29,7 @@ def figures(waves):
 
     # did the second trigger start an avalanche
     starts = measure.crossings(time, waves["xspad.latch"], 0.5, "rise")
-    avalanche = bool(np.any((starts >= hit) & (starts <= hit + START_WINDOW)))
+    avalanche = bool(np.any((starts >= hit - START_WINDOW) & (starts <= hit + START_WINDOW)))
 
     # quenches after the second trigger, one for an avalanche and none otherwise
     sets = measure.crossings(time, waves["xdut.qg"], half, "rise")

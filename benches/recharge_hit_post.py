@@ -36,8 +36,8 @@ def avalanche_charge(time, waves, start, stop):
     return measure.average(time, current, start, stop) * (stop - start)
 
 
-def overlap(time, waves, quench_on):
-    """Time from QG reaching QG_ON to RG back within RG_OFF_DROP of VREC, if a recharge precedes it."""
+def rearm_gap(time, waves, quench_on):
+    """Time from RG back within RG_OFF_DROP of VREC to QG reaching QG_ON, if a recharge precedes it."""
     level = measure.value_at(time, waves["vrec"], quench_on) - RG_OFF_DROP
     rg = waves["xdut.rg"]
     on = measure.crossings(time, rg, level, "fall")
@@ -45,7 +45,7 @@ def overlap(time, waves, quench_on):
     if on.size == 0:
         return None
     off = measure.crossing(time, rg, level, "rise", after=on[-1])
-    return off - quench_on
+    return quench_on - off
 
 
 def figures(waves):
@@ -75,8 +75,8 @@ def figures(waves):
 
     # QG set against the recharge switch turning off
     starts = measure.crossings(time, waves["xdut.qg"], QG_ON, "rise")
-    overlaps = [value for value in (overlap(time, waves, edge) for edge in starts) if value is not None]
-    if not overlaps:
+    gaps = [value for value in (rearm_gap(time, waves, edge) for edge in starts) if value is not None]
+    if not gaps:
         raise MeasureError("no QG set follows a recharge")
 
     return {
@@ -84,7 +84,7 @@ def figures(waves):
         "quench_ns": measure.worst(delays),
         "normal_charge_pc": normal,
         "charge_ratio": measure.worst(charges) / normal,
-        "overlap_ns": measure.worst(overlaps) * 1e9,
+        "rearm_gap_ns": measure.worst(gaps, largest=False) * 1e9,
         "hits": float(len(hits)),
     }
 

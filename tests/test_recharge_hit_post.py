@@ -42,7 +42,7 @@ def test_known_answers():
     assert result["normal_charge_pc"] == pytest.approx(2.5, rel=0.01)
     assert result["charge_ratio"] == pytest.approx(2.0, rel=0.02)
     assert result["quench_ns"] == pytest.approx(5.0, abs=0.02)
-    assert result["overlap_ns"] == pytest.approx(0.2, abs=0.02)
+    assert result["rearm_gap_ns"] == pytest.approx(-0.2, abs=0.02)
     assert result["hits"] == 2
 
 
@@ -54,7 +54,7 @@ def test_worst_in_both_orders():
         result = recharge_hit_post.figures(bench(first, second))
         assert result["charge_pc"] == pytest.approx(6.0, rel=0.01)
         assert result["quench_ns"] == pytest.approx(7.0, abs=0.02)
-        assert result["overlap_ns"] == pytest.approx(0.3, abs=0.02)
+        assert result["rearm_gap_ns"] == pytest.approx(-0.3, abs=0.02)
 
 
 def test_hit_outside_recharge_fails():

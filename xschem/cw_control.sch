@@ -212,14 +212,14 @@ C {devices/lab_pin.sym} 1280 1350 0 1 {name=l121 lab=FORCE}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l122 lab=AWAKE}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l123 lab=VDD33}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l124 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1320 0 0 {name=MN14 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {force while asleep or waking} 1750 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1320 0 0 {name=MN14 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds FORCE low against the ARMI edge} 1750 1280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 1290 0 1 {name=l125 lab=FORCE}
 C {devices/lab_pin.sym} 1660 1320 0 0 {name=l126 lab=PD33B}
 C {devices/lab_pin.sym} 1700 1350 0 1 {name=l127 lab=nand_1}
 C {devices/lab_pin.sym} 1700 1320 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {force while asleep or waking} 70 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN15 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds FORCE low against the ARMI edge} 70 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l129 lab=nand_1}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l130 lab=AWAKE}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l131 lab=VSS}
@@ -248,14 +248,14 @@ C {devices/lab_pin.sym} 1700 1510 0 1 {name=l145 lab=DET}
 C {devices/lab_pin.sym} 1660 1540 0 0 {name=l146 lab=DETB}
 C {devices/lab_pin.sym} 1700 1570 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 1700 1540 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MP18 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {DETB buffered} 70 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MP18 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {DETH drives the clear gates and must not overshoot on their edges} 70 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l149 lab=DETH}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l150 lab=DET}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l151 lab=VDD33}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l152 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MN18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {DETB buffered} 490 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1760 0 0 {name=MN18 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {DETH drives the clear gates and must not overshoot on their edges} 490 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1730 0 1 {name=l153 lab=DETH}
 C {devices/lab_pin.sym} 400 1760 0 0 {name=l154 lab=DET}
 C {devices/lab_pin.sym} 440 1790 0 1 {name=l155 lab=VSS}
@@ -342,14 +342,14 @@ C {devices/lab_pin.sym} 20 2390 0 1 {name=l207 lab=QGLOWB}
 C {devices/lab_pin.sym} -20 2420 0 0 {name=l208 lab=QG}
 C {devices/lab_pin.sym} 20 2450 0 1 {name=l209 lab=VSS}
 C {devices/lab_pin.sym} 20 2420 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2420 0 0 {name=MP26 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {QG not yet low} 490 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2420 0 0 {name=MP26 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds QGNOTLOW against the RCHI edge} 490 2380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 2450 0 1 {name=l211 lab=QGNOTLOW}
 C {devices/lab_pin.sym} 400 2420 0 0 {name=l212 lab=QGLOWB}
 C {devices/lab_pin.sym} 440 2390 0 1 {name=l213 lab=VDD33}
 C {devices/lab_pin.sym} 440 2420 0 1 {name=l214 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2420 0 0 {name=MN25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {QG not yet low} 910 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2420 0 0 {name=MN25 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds QGNOTLOW against the RCHI edge} 910 2380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 2390 0 1 {name=l215 lab=QGNOTLOW}
 C {devices/lab_pin.sym} 820 2420 0 0 {name=l216 lab=QGLOWB}
 C {devices/lab_pin.sym} 860 2450 0 1 {name=l217 lab=VSS}
@@ -366,8 +366,8 @@ C {devices/lab_pin.sym} 1700 2450 0 1 {name=l223 lab=CYC}
 C {devices/lab_pin.sym} 1660 2420 0 0 {name=l224 lab=CYCB}
 C {devices/lab_pin.sym} 1700 2390 0 1 {name=l225 lab=nor_1}
 C {devices/lab_pin.sym} 1700 2420 0 1 {name=l226 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2640 0 0 {name=MN26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cycle latch} 70 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2640 0 0 {name=MN26 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cycle clear, on the path from DETB to the end of RCH} 70 2600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2610 0 1 {name=l227 lab=CYC}
 C {devices/lab_pin.sym} -20 2640 0 0 {name=l228 lab=CLR}
 C {devices/lab_pin.sym} 20 2670 0 1 {name=l229 lab=VSS}
@@ -378,14 +378,14 @@ C {devices/lab_pin.sym} 440 2610 0 1 {name=l231 lab=CYC}
 C {devices/lab_pin.sym} 400 2640 0 0 {name=l232 lab=CYCB}
 C {devices/lab_pin.sym} 440 2670 0 1 {name=l233 lab=VSS}
 C {devices/lab_pin.sym} 440 2640 0 1 {name=l234 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2640 0 0 {name=MP29 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cycle latch} 910 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2640 0 0 {name=MP29 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cycle latch: CYCB rise is on the path from DETB to the end of RCH} 910 2600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 2670 0 1 {name=l235 lab=nor_2}
 C {devices/lab_pin.sym} 820 2640 0 0 {name=l236 lab=QGH}
 C {devices/lab_pin.sym} 860 2610 0 1 {name=l237 lab=VDD33}
 C {devices/lab_pin.sym} 860 2640 0 1 {name=l238 lab=VDD33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2640 0 0 {name=MP30 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cycle latch} 1330 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2640 0 0 {name=MP30 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cycle latch: CYCB rise is on the path from DETB to the end of RCH} 1330 2600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 2670 0 1 {name=l239 lab=CYCB}
 C {devices/lab_pin.sym} 1240 2640 0 0 {name=l240 lab=CYC}
 C {devices/lab_pin.sym} 1280 2610 0 1 {name=l241 lab=nor_2}
@@ -414,8 +414,8 @@ C {devices/lab_pin.sym} 860 2890 0 1 {name=l255 lab=RCHI}
 C {devices/lab_pin.sym} 820 2860 0 0 {name=l256 lab=QGNOTLOW}
 C {devices/lab_pin.sym} 860 2830 0 1 {name=l257 lab=nor_3}
 C {devices/lab_pin.sym} 860 2860 0 1 {name=l258 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=MN30 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RCH after QG is low} 1330 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=MN30 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {RCH end: on the path from DETB to the end of RCH} 1330 2820 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 2830 0 1 {name=l259 lab=RCHI}
 C {devices/lab_pin.sym} 1240 2860 0 0 {name=l260 lab=CYCB}
 C {devices/lab_pin.sym} 1280 2890 0 1 {name=l261 lab=VSS}
@@ -456,8 +456,8 @@ C {devices/lab_pin.sym} 1700 3050 0 1 {name=l283 lab=CLRB}
 C {devices/lab_pin.sym} 1660 3080 0 0 {name=l284 lab=DETH}
 C {devices/lab_pin.sym} 1700 3110 0 1 {name=l285 lab=oai_n1}
 C {devices/lab_pin.sym} 1700 3080 0 1 {name=l286 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MN35 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RCH ends on DETB high or the time-out} 70 3260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MN35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {time-out clear, not timed: small to couple little between TOUT and CLRB} 70 3260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l287 lab=CLRB}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l288 lab=TOUT}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l289 lab=oai_n1}
@@ -468,46 +468,46 @@ C {devices/lab_pin.sym} 440 3270 0 1 {name=l291 lab=oai_n1}
 C {devices/lab_pin.sym} 400 3300 0 0 {name=l292 lab=RCHI}
 C {devices/lab_pin.sym} 440 3330 0 1 {name=l293 lab=oai_n2}
 C {devices/lab_pin.sym} 440 3300 0 1 {name=l294 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3300 0 0 {name=MP35 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {RCH ends on DETB high or the time-out} 910 3260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3300 0 0 {name=MP35 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clear release, not timed: small to couple little between TOUT, DETH and CLRB} 910 3260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 3330 0 1 {name=l295 lab=oai_p1}
 C {devices/lab_pin.sym} 820 3300 0 0 {name=l296 lab=DETH}
 C {devices/lab_pin.sym} 860 3270 0 1 {name=l297 lab=VDD33}
 C {devices/lab_pin.sym} 860 3300 0 1 {name=l298 lab=VDD33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3300 0 0 {name=MP36 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {RCH ends on DETB high or the time-out} 1330 3260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3300 0 0 {name=MP36 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clear release, not timed: small to couple little between TOUT, DETH and CLRB} 1330 3260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 3330 0 1 {name=l299 lab=CLRB}
 C {devices/lab_pin.sym} 1240 3300 0 0 {name=l300 lab=TOUT}
 C {devices/lab_pin.sym} 1280 3270 0 1 {name=l301 lab=oai_p1}
 C {devices/lab_pin.sym} 1280 3300 0 1 {name=l302 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3300 0 0 {name=MP37 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {RCH ends on DETB high or the time-out} 1750 3260 0 0 0.15 0.15 {}
+T {clear release: holds CLRB high against the TOUT edge} 1750 3260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 3330 0 1 {name=l303 lab=CLRB}
 C {devices/lab_pin.sym} 1660 3300 0 0 {name=l304 lab=RCHI}
 C {devices/lab_pin.sym} 1700 3270 0 1 {name=l305 lab=VDD33}
 C {devices/lab_pin.sym} 1700 3300 0 1 {name=l306 lab=VDD33}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3520 0 0 {name=MP38 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cycle clear} 70 3480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3520 0 0 {name=MP38 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clear, on the path from DETB to the end of RCH} 70 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 3550 0 1 {name=l307 lab=CLR}
 C {devices/lab_pin.sym} -20 3520 0 0 {name=l308 lab=CLRB}
 C {devices/lab_pin.sym} 20 3490 0 1 {name=l309 lab=VDD33}
 C {devices/lab_pin.sym} 20 3520 0 1 {name=l310 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3520 0 0 {name=MN37 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cycle clear} 490 3480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3520 0 0 {name=MN37 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clear, on the path from DETB to the end of RCH} 490 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 3490 0 1 {name=l311 lab=CLR}
 C {devices/lab_pin.sym} 400 3520 0 0 {name=l312 lab=CLRB}
 C {devices/lab_pin.sym} 440 3550 0 1 {name=l313 lab=VSS}
 C {devices/lab_pin.sym} 440 3520 0 1 {name=l314 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3520 0 0 {name=MP39 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {armed outside the cycle and the force} 910 3480 0 0 0.15 0.15 {}
+T {FORCE at the rail: the static input must not see the ARMI edge} 910 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 3550 0 1 {name=l315 lab=nor_4}
-C {devices/lab_pin.sym} 820 3520 0 0 {name=l316 lab=CYC}
+C {devices/lab_pin.sym} 820 3520 0 0 {name=l316 lab=FORCE}
 C {devices/lab_pin.sym} 860 3490 0 1 {name=l317 lab=VDD33}
 C {devices/lab_pin.sym} 860 3520 0 1 {name=l318 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3520 0 0 {name=MP40 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {armed outside the cycle and the force} 1330 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 3550 0 1 {name=l319 lab=ARMI}
-C {devices/lab_pin.sym} 1240 3520 0 0 {name=l320 lab=FORCE}
+C {devices/lab_pin.sym} 1240 3520 0 0 {name=l320 lab=CYC}
 C {devices/lab_pin.sym} 1280 3490 0 1 {name=l321 lab=nor_4}
 C {devices/lab_pin.sym} 1280 3520 0 1 {name=l322 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3520 0 0 {name=MN38 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=HRAMP}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 lab=QGS}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=HFOOT}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {rppd, 33 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.5 ns nominal} 490 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=135u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 35 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.5 ns nominal} 490 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l25 lab=HFOOT}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -158,8 +158,8 @@ C {devices/lab_pin.sym} 1700 850 0 1 {name=l95 lab=TRAMP}
 C {devices/lab_pin.sym} 1660 880 0 0 {name=l96 lab=RCHS}
 C {devices/lab_pin.sym} 1700 910 0 1 {name=l97 lab=TFOOT}
 C {devices/lab_pin.sym} 1700 880 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R2 w=1u l=110u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {rppd, 29 kOhm: RC time-out, 3 ns nominal and 2.5 ns or more at ff_hot} 70 1060 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R2 w=1u l=118u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 31 kOhm: RC time-out, 3 ns nominal and 2.5 ns or more at ff_hot} 70 1060 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l99 lab=TFOOT}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l101 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=C2 model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
