@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "mk/rearm_sweep.toml"
 OUT = ROOT / "build" / "sim" / "rearm_sweep"
 REPORT = ROOT / "doc" / "rearm_sweep.rst"
-FIRST_NS = 5.9
+FIRST_NS = 5.6
 STEP_NS = 0.1
-RUNS = 32
+RUNS = 31
 JOBS = 2
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -23,7 +23,7 @@ vtrig trig 0 pwl(0 0 200n 0 200.02n 1 200.07n 1 200.09n 0
 .control
 set num_threads=1
 save nointernals
-tran 10p 240n
+tran 10p 230n
 write rearm_sweep.raw
 .endc
 .end

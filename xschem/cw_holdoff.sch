@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD33}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=NBIAS}
+T {NBIAS is kept as a port and not used: rppd and cap_cmim set both ramps} -360 -350 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=PD33}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=QG}
 C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=RCH}
@@ -48,8 +49,8 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=HRAMP}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 lab=QGS}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=HFOOT}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=135u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {rppd, 35 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.5 ns nominal} 490 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 33 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.2 ns nominal for 10.8 ns of dead time at ss_hot} 490 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l25 lab=HFOOT}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
