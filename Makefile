@@ -20,6 +20,7 @@ XSCHEM_HOME := $(ROOT)/build/xschem/home
 all: main
 
 include mk/cosim.mk
+include mk/rearm.mk
 
 # Python packages at their pinned versions
 setup: build/setup.stamp

@@ -148,3 +148,78 @@ The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-c
      - low
      - None yet.
      - open, listed in ``signoff/pending`` (``review_rearm_overlap``)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists and the waveforms of a clean-clone CI run, with single-bench runs where a case needed one. The cases are R1 to R12 of the design review of the plan. The fixes below went into the circuit, and each case has a row of ``signoff/cascode_warden.toml``, a block configuration or a recorded run. Rows still missed stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 2 um keeper dropped 0.2 to 0.41 V feeding the sense ladder, so the threshold sat 0.48 to 0.73 V below CAT after a recharge and 96 to 380 mV below it at rest.
+     - high
+     - The keeper is a 32 um PMOS onto the middle node of the recharge stack and shares its cascode. The REF replica is the same 32 um and 110 um pair, with the gate levels of the keeper.
+     - quench bench, rows ``cat_rest``, ``distance_rest``, ``distance_count_low`` and ``distance_count_high``; load bench, row ``keeper_drop``
+   * - R2
+     - The IP load on CAT was 1.76 pF, 1.26 pF of it from a 540 um recharge cascode that conducts at rest.
+     - high
+     - The recharge cascode is 110 um and shared with the keeper, and VMID sits at 0.34 VREC so that the smaller cascode stays within 3.6 V.
+     - load bench, row ``ip_load``
+   * - R3
+     - A comparator follower reached a VCE of 1.604 V at ff_cold, and VCB stayed up in sleep.
+     - high
+     - npn diode clamps hold the load swing whatever VDD33 is, and a pass device with a sleep pull-down sits between VCB and the cascode gates.
+     - rows ``vce``, ``vce_sleep``, ``powerup_vce`` and ``vce_cutoff`` at every corner
+   * - R4
+     - The dead time was 11.76 ns at ss_cold, and the hold-off spread by 42% from tt to ss_cold.
+     - high
+     - The hold-off and the time-out are set by rppd and cap_cmim instead of the starved bias.
+     - holdoff bench, rows ``holdoff_slow`` and ``rch_timeout``; quench bench, row ``dead``
+   * - R5
+     - The dead time took the first ARM rise, which a time-out also gives, and the sleep current added signed rail currents.
+     - medium
+     - Re-armed is ARM and DETB high with RCH low for 1 ns. Each regular avalanche counts its QG sets. Each rail's sleep current counts by its size.
+     - tests ``test_arm_rise_with_detb_low_is_no_rearm``, ``test_requench_counts_two_sets`` and ``test_reverse_current_does_not_cancel``; rows ``one_quench_most`` and ``one_quench_least``
+   * - R6
+     - The REF ladder settles in about 0.3 us, and the settle bench recharged at 50 ns on an unsettled REF, which was the whole cause of the open settle row.
+     - medium
+     - The quench bench fires its first avalanche after more than 1 us, the top bench starts at 500 ns and the settle bench recharges at 600 ns. Each post script fails unless REF moved 1 mV or less in the 200 ns before. The quench bench prints the power-up-to-ready time.
+     - tests ``test_unsettled_ref_fails`` of the quench, settle and top post scripts; figure ``quench.ready_ns``
+   * - R7
+     - Logic overshoot put 4.19 V on hv devices while counting and in sleep, and VREC before VDD33 put 5.33 V on the quench cascode.
+     - medium
+     - Slower and clamped logic edges in cw_holdoff, cw_control and cw_recharge_gate, and a recharge level shifter gated on VDD33 against VMID so that neither stack can charge CAT without VDD33.
+     - rows ``stress_counting``, ``stress_sleep`` and ``powerup_stress``
+   * - R8
+     - The cycle latch had no power-on state, an avalanche early in a recharge was fed for about 4.3 ns, QG could rise before RG was back at VREC, and the re-arm sweep ran only in a development bench.
+     - medium
+     - The cycle latch is defined at power-up and in sleep. The recharge stops as soon as DETB falls again while RCH is high. The overlap is measured. The sweep is the make target ``rearm-sweep``.
+     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; recharge_hit bench; row ``rearm_overlap``; ``doc/rearm_sweep.rst``
+   * - R9
+     - VREC drew 188 uA at tt and 297 uA at ff_hot in sleep from the VMID and REF ladders.
+     - low
+     - Printed as ``wake.ivrec_sleep_ua``. The REF ladder stays on, because it needs about 0.3 us to settle against a 200 ns wake-up.
+     - figure ``wake.ivrec_sleep_ua``
+   * - R10
+     - Every leaf schematic was a grid of devices with a label on each pin.
+     - medium
+     - cw_comparator, cw_divider and cw_quench are drawn with wires, signal from left to right, the npn arrays as instance arrays and sizing notes beside the devices.
+     - the schematics, and LVS of each drawn block against its schematic
+   * - R11
+     - Only ``.ci/run`` installed the Python packages.
+     - low
+     - ``make`` and ``make test`` install ``requirements.txt``, whose versions are pinned.
+     - ``make setup``, called by both
+   * - R12
+     - The offset at ff_cold was -42.9 mV, mean minus 3 sigma of 40 samples.
+     - high
+     - The follower and restore terms were cut at their cause and the keeper replica now matches the keeper.
+     - threshold bench, row ``offset`` with 40 samples at every corner

@@ -27,6 +27,30 @@ Keeper cascode at 4.3 V
 No DC operating point for the whole front end
    The latches of the control have no defined state with every rail up at time zero. The development bench starts from a power-up ramp with PD held high. The project benches start in sleep.
 
+Hold-off spread by 42% over the corners
+   The starved hold-off mirror's current, (VDD33 less VGS) over its resistor, fell faster than the ramp's swing at 3.0 V, ss and cold, so the hold-off grew from 4.84 ns at tt to 6.86 ns at ss_cold and the dead time reached 11.76 ns (development runner of cw_holdoff with the signoff corner header, and quench bench). The ramp now discharges through rppd to a trip at a fixed fraction of VDD33, which follows only R times C: 4.15 ns at tt and 5.03 ns at ss_hot (holdoff bench).
+
+Dead time at ss_hot with a 4.4 ns hold-off
+   The first rppd hold-off of 4.4 ns nominal gave 10.90 ns of dead time at ss_hot (quench bench). It is now 4.2 ns nominal.
+
+Hold-off moved when the reset device shrank
+   A 2 um reset PMOS instead of 8 um took junction capacitance off the ramp and cut the hold-off by 7% at tt (holdoff bench). The discharge resistor was retuned.
+
+TOUT pulled to -0.48 V
+   The CLRB edge coupled through the clear gate into TOUT, which a 1 um device held (quench bench, tt, 3.79 V on its driver). The TOUT driver is four times wider and the coupling devices smaller.
+
+Inner nodes of PMOS stacks pumped above VDD33
+   The ARMED latch stack reached 3.72 V at tt and the KEN stack 4.0 V at ff_cold (quench bench), because the input that switched sat next to the rail while the other device was off. The static input now sits at the rail.
+
+FORCE pushed to -0.27 V and CLRB to 4.05 V
+   At ff_cold the ARMI edge pushed FORCE below VSS through the NOR, and with a weakened pull-up the TOUT edge pushed CLRB above VDD33 (quench bench). The NOR was reordered, the NAND pull-down strengthened, the CLRB pull-up restored and the coupling devices made smaller.
+
+Power-up with PD low left the cycle latch random
+   With the wake capacitor to VSS a power-up with PD held low never asserted FORCE (powerup_awake bench, tt). The capacitor now goes to VDD33, so WAKE rises with the rail and the power-up runs as a wake-up.
+
+The re-arm sweep missed avalanche starts
+   The start crossing of the avalanche falls 1.3 ps before the trigger crossing, outside the window of the sweep's post script. The window now opens 0.3 ns before the trigger.
+
 Sense path
 ----------
 
