@@ -4,38 +4,23 @@ cascode-warden threshold bench
 vdd33 vdd33 0 {vdd}
 vrec vrec 0 {vrec}
 
-* mid-rail through a real source impedance
-vmid_source vmid_source 0 {0.38*vrec}
-rmid vmid_source vmid 1k
-cmid vmid 0 1p
-
-* Keeper gate at its on-level, made as in cw_recharge_gate: a 2.4 uA rhigh
-* pull-up held by a PMOS clamp on VMID. A bench switch pulls it to VREC
-* (keeper off) in sleep and through the wake timer.
-xkg_pullup vrec kg 0 rhigh w=0.5u l=300u m=1 b=0
-xkg_clamp 0 vmid kg kg sg13_hv_pmos w=8u l=0.45u ng=1 m=1
-vkg_off kg_off 0 pwl(0 0 2200n 0 2200.2n 1 2310n 1 2310.2n 0)
-skg_off vrec kg kg_off 0 keeper_switch
-.model keeper_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
-
-* sleep request and its complement, 0.2 ns edges
-vpd33_source pd33_source 0 pwl(0 0 2200n 0 2200.2n {vdd} 2300n {vdd} 2300.2n 0)
+* awake, recharge off, keeper on, each through a source resistance
+vpd33_source pd33_source 0 0
 rpd33 pd33_source pd33 200
-vpd33b_source pd33b_source 0 pwl(0 {vdd} 2200n {vdd} 2200.2n 0 2300n 0 2300.2n {vdd})
+vpd33b_source pd33b_source 0 {vdd}
 rpd33b pd33b_source pd33b 200
+vrch_source rch_source 0 0
+rrch rch_source rch 200
+vken_source ken_source 0 {vdd}
+rken ken_source ken 200
 
-* keeper stack of the contract holding CAT from VREC
-xkeeper_top keeper_mid kg vrec vrec sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xkeeper_cascode cat vmid keeper_mid keeper_mid sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* keeper and its gate from the real cells, recharge switch held off at VREC
+xrechargegate vrec vdd33 0 rch ken rg_idle kg vmid cw_recharge_gate
+xrecharge cat vrec 0 vrec kg vmid cw_recharge
 
-* SPAD junction and bond wire
-ccat cat 0 1.0p
-
-* Draw current from CAT: a slow ramp through the threshold, then enough to
-* hold CAT near 0 V. The ramp moves CAT by under 0.15 mV/ns, so the lag of
-* the comparator adds under 1 mV. The tanh limit stops the sink at 0 V, so
-* CAT cannot be driven below ground when the keeper gives up.
-vdraw draw 0 pwl(0 0 10n 0 30n 5u 2030n 25u 2100n 2m 2310n 2m 2310.2n 0)
+* Draw current from CAT, 1 A per volt of the draw level. The tanh limit stops the sink at 0 V, so a large
+* draw holds CAT near 0 V with the sense npn cut off.
+vdraw_level draw 0 0
 bdraw cat 0 i = v(draw) * tanh(max(v(cat), 0) / 0.05)
 
 * sense path
@@ -46,56 +31,104 @@ xcomparator sense ref vcb detb vdd33 0 nbias pbias pd33 pd33b cw_comparator
 * DETB load of cw_control
 cdetb detb 0 60f
 
+* Start the keeper gate's level shifter in its awake state. Its latches
+* have two DC solutions, and in the cold the search fails without a hint.
+.nodeset v(kg)={0.38*vrec + 0.65} v(vmid)={0.38*vrec} v(rg_idle)={vrec} v(cat)={vrec}
++ v(xrechargegate.rch1)={vdd} v(xrechargegate.rch2)=0 v(xrechargegate.rch3)={vdd} v(xrechargegate.rch4)=0
++ v(xrechargegate.ken1)=0 v(xrechargegate.ken2)={vdd} v(xrechargegate.ken3)=0 v(xrechargegate.ken4)={vdd}
++ v(xrechargegate.kgon)={vdd} v(xrechargegate.kgbon)=0 v(xrechargegate.ryon)=0 v(xrechargegate.rybon)={vdd}
++ v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.38*vrec} v(xrechargegate.kgb)={vrec}
+
 .control
 set num_threads=1
-save v(cat) v(detb) v(sense) v(ref) v(nbias) v(pbias) v(vdd33)
+save v(cat) v(detb) v(draw) v(vdd33)
 + v(xcomparator.collector_sense) v(xcomparator.collector_ref) v(xcomparator.emitter)
 + v(xcomparator.follow_sense) v(xcomparator.follow_ref) v(xcomparator.follow_collector)
-tran 0.1n 2450n
 
-* recharged level and threshold crossing
-let half = v(vdd33) / 2
-meas tran cat_recharged avg v(cat) from=2n to=8n
-meas tran detect when v(detb)=half fall=1 from=10n to=2100n
-meas tran cat_trip find v(cat) at=detect
-let offset_mv = (cat_trip - (cat_recharged - 0.1)) * 1000
+* Sweep the draw from rest until CAT is held near 0 V, 20 uA a step. A DC
+* sweep has no settling, so REF is at its final value at every point.
+dc vdraw_level 0 20m 20u
+let half = v(vdd33)[0] / 2
+let cat_rest = v(cat)[0]
+let cat_low_v = vecmin(v(cat))
+if v(detb)[0] lt half
+  echo "threshold: DETB is already low at rest"
+  quit 1
+end
 
-* largest npn collector-emitter voltage, whole run
+* largest npn collector-emitter voltage over the whole sweep
 let vce_sense = v(xcomparator.collector_sense) - v(xcomparator.emitter)
 let vce_ref = v(xcomparator.collector_ref) - v(xcomparator.emitter)
 let vce_follow_sense = v(xcomparator.follow_collector) - v(xcomparator.follow_sense)
 let vce_follow_ref = v(xcomparator.follow_collector) - v(xcomparator.follow_ref)
-meas tran vce_pair_sense max vce_sense
-meas tran vce_pair_ref max vce_ref
-meas tran vce_follower_sense max vce_follow_sense
-meas tran vce_follower_ref max vce_follow_ref
-let vce_max_v = vce_pair_sense
-if vce_pair_ref > vce_max_v
-  let vce_max_v = vce_pair_ref
+let vce_max_v = vecmax(vce_sense)
+if vecmax(vce_ref) gt vce_max_v
+  let vce_max_v = vecmax(vce_ref)
 end
-if vce_follower_sense > vce_max_v
-  let vce_max_v = vce_follower_sense
+if vecmax(vce_follow_sense) gt vce_max_v
+  let vce_max_v = vecmax(vce_follow_sense)
 end
-if vce_follower_ref > vce_max_v
-  let vce_max_v = vce_follower_ref
+if vecmax(vce_follow_ref) gt vce_max_v
+  let vce_max_v = vecmax(vce_follow_ref)
 end
 
-* bias settling after PD33 falls, within 1% of the awake level
-meas tran nbias_awake avg v(nbias) from=2n to=8n
-meas tran pbias_awake avg v(pbias) from=2n to=8n
-let nbias_level = 0.99 * nbias_awake
-let pbias_level = pbias_awake + 0.01 * (v(vdd33)[0] - pbias_awake)
-meas tran nbias_ready when v(nbias)=nbias_level rise=1 from=2300n
-meas tran pbias_ready when v(pbias)=pbias_level fall=1 from=2300n
-let bias_ready = nbias_ready
-if pbias_ready > bias_ready
-  let bias_ready = pbias_ready
+* Narrow the trip twice, 200 steps a bracket. DETB falls monotonically with
+* the draw, so the points above half rail are exactly the leading ones.
+let above = v(detb) gt half
+let trip_index = floor(mean(above) * length(above) + 0.5)
+if trip_index ge length(above)
+  echo "threshold: DETB never fell"
+  quit 1
 end
-let bias_settle_ns = (bias_ready - 2300e-9) * 1e9
+let step = (v(draw)[trip_index] - v(draw)[trip_index - 1]) / 200
+let sweep_start = v(draw)[trip_index - 1] - step
+let sweep_stop = v(draw)[trip_index] + step
+dc vdraw_level $&sweep_start $&sweep_stop $&step
 
+let half = v(vdd33)[0] / 2
+let above = v(detb) gt half
+let trip_index = floor(mean(above) * length(above) + 0.5)
+if trip_index lt 1
+  echo "threshold: trip below the bracket"
+  quit 1
+end
+if trip_index ge length(above)
+  echo "threshold: trip above the bracket"
+  quit 1
+end
+let step = (v(draw)[trip_index] - v(draw)[trip_index - 1]) / 200
+let sweep_start = v(draw)[trip_index - 1] - step
+let sweep_stop = v(draw)[trip_index] + step
+dc vdraw_level $&sweep_start $&sweep_stop $&step
+
+let half = v(vdd33)[0] / 2
+let above = v(detb) gt half
+let trip_index = floor(mean(above) * length(above) + 0.5)
+if trip_index lt 1
+  echo "threshold: trip below the bracket"
+  quit 1
+end
+if trip_index ge length(above)
+  echo "threshold: trip above the bracket"
+  quit 1
+end
+
+* Interpolate CAT at the crossing. The offset is taken against the
+* threshold 100 mV below the level that the keeper holds at rest.
+let detb_low = v(detb)[trip_index - 1]
+let detb_high = v(detb)[trip_index]
+let cat_before = v(cat)[trip_index - 1]
+let cat_after = v(cat)[trip_index]
+let cat_trip = cat_before + (cat_after - cat_before) * (detb_low - half) / (detb_low - detb_high)
+let offset_mv = (cat_trip - (dc1.cat_rest - 0.1)) * 1000
+let cat_rest = dc1.cat_rest
+let cat_low_v = dc1.cat_low_v
+let vce_max_v = dc1.vce_max_v
+
+print cat_rest
+print cat_low_v
 print offset_mv
 print vce_max_v
-print bias_settle_ns
 .endc
 
 .end
