@@ -31,13 +31,17 @@ xcomparator sense ref vcb detb vdd33 0 nbias pbias pd33 pd33b cw_comparator
 * DETB load of cw_control
 cdetb detb 0 60f
 
-* Start the keeper gate's level shifter in its awake state. Its latches
-* have two DC solutions, and in the cold the search fails without a hint.
+* Give every node 100 pA/V to ground. With CAT near 0 V the cut-off npns
+* carry no current, and their self-heating node stalls the DC sweep in the
+* cold without it.
+.options rshunt=1e10
+
+* Start near the awake state. The keeper gate's level shifter latches and
+* the cold npns make the operating point hard to find without a hint.
 .nodeset v(kg)={0.38*vrec + 0.65} v(vmid)={0.38*vrec} v(rg_idle)={vrec} v(cat)={vrec}
-+ v(xrechargegate.rch1)={vdd} v(xrechargegate.rch2)=0 v(xrechargegate.rch3)={vdd} v(xrechargegate.rch4)=0
-+ v(xrechargegate.ken1)=0 v(xrechargegate.ken2)={vdd} v(xrechargegate.ken3)=0 v(xrechargegate.ken4)={vdd}
-+ v(xrechargegate.kgon)={vdd} v(xrechargegate.kgbon)=0 v(xrechargegate.ryon)=0 v(xrechargegate.rybon)={vdd}
-+ v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.38*vrec} v(xrechargegate.kgb)={vrec}
++ v(nbias)=0.95 v(sense)={vrec/3} v(ref)={0.31*vrec} v(vcb)={0.52*vrec}
++ v(xcomparator.vcb_internal)={0.52*vrec} v(xcomparator.emitter)=0.8
++ v(xcomparator.load_sense)={vdd-0.6} v(xcomparator.load_ref)={vdd-0.3}
 
 .control
 set num_threads=1
@@ -45,9 +49,9 @@ save v(cat) v(detb) v(draw) v(vdd33)
 + v(xcomparator.collector_sense) v(xcomparator.collector_ref) v(xcomparator.emitter)
 + v(xcomparator.follow_sense) v(xcomparator.follow_ref) v(xcomparator.follow_collector)
 
-* Sweep the draw from rest until CAT is held near 0 V, 20 uA a step. A DC
+* Sweep the draw from rest until CAT is held near 0 V, 5 uA a step. A DC
 * sweep has no settling, so REF is at its final value at every point.
-dc vdraw_level 0 20m 20u
+dc vdraw_level 0 5m 5u
 let half = v(vdd33)[0] / 2
 let cat_rest = v(cat)[0]
 let cat_low_v = vecmin(v(cat))

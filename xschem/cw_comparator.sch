@@ -214,13 +214,13 @@ C {devices/lab_pin.sym} 820 1500 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {tail 0.6 mA at ss_hot, 80 units} 740 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=M2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l133 sig_type=std_logic lab=load_sense}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l134 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l134 sig_type=std_logic lab=vcb_internal}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l135 sig_type=std_logic lab=collector_sense}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {cascode, VCE near 0.65 V} 1140 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=M3 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l137 sig_type=std_logic lab=load_ref}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l138 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l138 sig_type=std_logic lab=vcb_internal}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l139 sig_type=std_logic lab=collector_ref}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {cascode, VCE near 0.65 V} 1540 1550 0 0 0.2 0.2 {}
@@ -402,3 +402,27 @@ C {sg13g2_pr/cap_cpara.sym} 400 3300 0 0 {name=C6 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 400 3270 0 0 {name=l251 sig_type=std_logic lab=DETB}
 C {devices/lab_pin.sym} 400 3330 0 0 {name=l252 sig_type=std_logic lab=VSS}
 T {DETB route inside the cell} 340 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=Qclamp_sense[1:4] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l300 sig_type=std_logic lab=VDD33}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l301 sig_type=std_logic lab=VDD33}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l302 sig_type=std_logic lab=load_sense}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l303 sig_type=std_logic lab=VSS}
+T {swing clamp, 4 for a low knee} -60 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 3600 0 0 {name=Qclamp_ref[1:4] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 3570 0 1 {name=l304 sig_type=std_logic lab=VDD33}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=l305 sig_type=std_logic lab=VDD33}
+C {devices/lab_pin.sym} 420 3630 0 1 {name=l306 sig_type=std_logic lab=load_ref}
+C {devices/lab_pin.sym} 420 3600 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {swing clamp, 4 for a low knee} 340 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3600 0 0 {name=M19 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 3570 0 1 {name=l308 sig_type=std_logic lab=vcb_internal}
+C {devices/lab_pin.sym} 780 3600 0 0 {name=l309 sig_type=std_logic lab=PD33}
+C {devices/lab_pin.sym} 820 3630 0 1 {name=l310 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 820 3600 0 1 {name=l311 sig_type=std_logic lab=VDD33}
+T {cascode gate pass, off in sleep} 740 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3600 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3570 0 1 {name=l312 sig_type=std_logic lab=vcb_internal}
+C {devices/lab_pin.sym} 1180 3600 0 0 {name=l313 sig_type=std_logic lab=PD33}
+C {devices/lab_pin.sym} 1220 3630 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 3600 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {cascode gates to VSS in sleep} 1140 3650 0 0 0.2 0.2 {}
