@@ -18,10 +18,14 @@ rken ken_source ken 200
 xrechargegate vrec vdd33 0 rch ken rg_idle kg vmid cw_recharge_gate
 xrecharge cat vrec 0 vrec kg vmid cw_recharge
 
-* Draw current from CAT, 1 A per volt of the draw level. The tanh limit stops the sink at 0 V, so a large
-* draw holds CAT near 0 V with the sense npn cut off.
+* Draw current from CAT. The sweep level runs from 0 to 1 V and maps onto
+* 0 to 5 mA in equal ratios above 1 uA, so one sweep resolves the trip
+* whatever the keeper's output resistance. The tanh limit stops the sink at
+* 0 V, so the largest draw holds CAT near 0 V with the sense npn cut off.
+.param draw_max=5m draw_knee=1u
+.param draw_exponent={ln(1 + draw_max/draw_knee)}
 vdraw_level draw 0 0
-bdraw cat 0 i = v(draw) * tanh(max(v(cat), 0) / 0.05)
+bdraw cat 0 i = {draw_knee} * (exp({draw_exponent} * v(draw)) - 1) * tanh(max(v(cat), 0) / 0.05)
 
 * sense path
 xbias vdd33 0 pd33 pd33b nbias pbias cw_bias
@@ -37,21 +41,28 @@ cdetb detb 0 60f
 .options rshunt=1e10
 
 * Start near the awake state. The keeper gate's level shifter latches and
-* the cold npns make the operating point hard to find without a hint.
+* the cold npns make the operating point hard to find without a hint. A
+* nodeset on a node that a cell no longer has is only a warning.
 .nodeset v(kg)={0.38*vrec + 0.65} v(vmid)={0.38*vrec} v(rg_idle)={vrec} v(cat)={vrec}
++ v(xrechargegate.rch1)={vdd} v(xrechargegate.rch2)=0 v(xrechargegate.rch3)={vdd} v(xrechargegate.rch4)=0
++ v(xrechargegate.ken1)=0 v(xrechargegate.ken2)={vdd} v(xrechargegate.ken3)=0 v(xrechargegate.ken4)={vdd}
++ v(xrechargegate.kgon)={vdd} v(xrechargegate.kgbon)=0 v(xrechargegate.ryon)=0 v(xrechargegate.rybon)={vdd}
++ v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.38*vrec} v(xrechargegate.kgb)={vrec}
 + v(nbias)=0.95 v(sense)={vrec/3} v(ref)={0.31*vrec} v(vcb)={0.52*vrec}
 + v(xcomparator.vcb_internal)={0.52*vrec} v(xcomparator.emitter)=0.8
 + v(xcomparator.load_sense)={vdd-0.6} v(xcomparator.load_ref)={vdd-0.3}
 
 .control
 set num_threads=1
-save v(cat) v(detb) v(draw) v(vdd33)
+save v(cat) v(detb) v(vdd33)
 + v(xcomparator.collector_sense) v(xcomparator.collector_ref) v(xcomparator.emitter)
 + v(xcomparator.follow_sense) v(xcomparator.follow_ref) v(xcomparator.follow_collector)
 
-* Sweep the draw from rest until CAT is held near 0 V, 5 uA a step. A DC
-* sweep has no settling, so REF is at its final value at every point.
-dc vdraw_level 0 5m 5u
+* Sweep the draw in 1000 steps, about 0.9% of the draw each. Mismatch
+* models make every point slow, and 8000 steps moved the offset by only
+* 0.01 mV. A DC sweep has no settling, so REF is at its final value at
+* every point.
+dc vdraw_level 0 1 1m
 let half = v(vdd33)[0] / 2
 let cat_rest = v(cat)[0]
 let cat_low_v = vecmin(v(cat))
@@ -76,61 +87,32 @@ if vecmax(vce_follow_ref) gt vce_max_v
   let vce_max_v = vecmax(vce_follow_ref)
 end
 
-* Narrow the trip twice, 200 steps a bracket. DETB falls monotonically with
-* the draw, so the points above half rail are exactly the leading ones.
+* Find the first point below half rail. DETB falls monotonically with the
+* draw, so the points above half rail are exactly the leading ones.
 let above = v(detb) gt half
 let trip_index = floor(mean(above) * length(above) + 0.5)
 if trip_index ge length(above)
   echo "threshold: DETB never fell"
   quit 1
 end
-let step = (v(draw)[trip_index] - v(draw)[trip_index - 1]) / 200
-let sweep_start = v(draw)[trip_index - 1] - step
-let sweep_stop = v(draw)[trip_index] + step
-dc vdraw_level $&sweep_start $&sweep_stop $&step
-
-let half = v(vdd33)[0] / 2
-let above = v(detb) gt half
-let trip_index = floor(mean(above) * length(above) + 0.5)
-if trip_index lt 1
-  echo "threshold: trip below the bracket"
-  quit 1
-end
-if trip_index ge length(above)
-  echo "threshold: trip above the bracket"
-  quit 1
-end
-let step = (v(draw)[trip_index] - v(draw)[trip_index - 1]) / 200
-let sweep_start = v(draw)[trip_index - 1] - step
-let sweep_stop = v(draw)[trip_index] + step
-dc vdraw_level $&sweep_start $&sweep_stop $&step
-
-let half = v(vdd33)[0] / 2
-let above = v(detb) gt half
-let trip_index = floor(mean(above) * length(above) + 0.5)
-if trip_index lt 1
-  echo "threshold: trip below the bracket"
-  quit 1
-end
-if trip_index ge length(above)
-  echo "threshold: trip above the bracket"
-  quit 1
-end
 
 * Interpolate CAT at the crossing. The offset is taken against the
 * threshold 100 mV below the level that the keeper holds at rest.
-let detb_low = v(detb)[trip_index - 1]
-let detb_high = v(detb)[trip_index]
+let detb_before = v(detb)[trip_index - 1]
+let detb_after = v(detb)[trip_index]
 let cat_before = v(cat)[trip_index - 1]
 let cat_after = v(cat)[trip_index]
-let cat_trip = cat_before + (cat_after - cat_before) * (detb_low - half) / (detb_low - detb_high)
-let offset_mv = (cat_trip - (dc1.cat_rest - 0.1)) * 1000
-let cat_rest = dc1.cat_rest
-let cat_low_v = dc1.cat_low_v
-let vce_max_v = dc1.vce_max_v
+let cat_step_mv = (cat_before - cat_after) * 1000
+let cat_trip = cat_before + (cat_after - cat_before) * (detb_before - half) / (detb_before - detb_after)
+let offset_mv = (cat_trip - (cat_rest - 0.1)) * 1000
+if cat_step_mv gt 2
+  echo "threshold: CAT moved more than 2 mV in one step at the trip"
+  quit 1
+end
 
 print cat_rest
 print cat_low_v
+print cat_step_mv
 print offset_mv
 print vce_max_v
 .endc

@@ -244,10 +244,10 @@ C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=R2 w=2u l=7.2u model=rppd body=VSS spi
 C {devices/lab_pin.sym} 800 1770 0 0 {name=l151 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l152 sig_type=std_logic lab=load_ref}
 T {0.97 kOhm, gain 15 at tt} 740 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R3 w=4u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R3 w=4u l=5.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l153 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l154 sig_type=std_logic lab=follow_collector}
-T {0.3 kOhm, drops the follower collectors so VCE stays under 1.4 V} 1140 1850 0 0 0.2 0.2 {}
+T {0.36 kOhm, drops the follower collectors so VCE stays under 1.4 V} 1140 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=C7 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1770 0 0 {name=l155 sig_type=std_logic lab=follow_collector}
 C {devices/lab_pin.sym} 1600 1830 0 0 {name=l156 sig_type=std_logic lab=VSS}
