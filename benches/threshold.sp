@@ -95,6 +95,11 @@ if trip_index ge length(above)
   echo "threshold: DETB never fell"
   quit 1
 end
+let later = above[trip_index, length(above) - 1]
+if vecmax(later) gt 0
+  echo "threshold: DETB does not fall monotonically with the draw"
+  quit 1
+end
 
 * Interpolate CAT at the crossing. The offset is taken against the
 * threshold 100 mV below the level that the keeper holds at rest.

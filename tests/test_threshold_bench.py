@@ -98,3 +98,12 @@ def test_detb_that_never_falls_fails(tmp_path):
     assert code != 0
     assert "offset_mv" not in figures
     assert "never fell" in output
+
+
+def test_detb_that_rises_again_fails(tmp_path):
+    # DETB low only while CAT is between 4.7 V and 4.88 V
+    window = "3.3 - 1.65 * (tanh((4.88 - v(cat)) * 300) + 1) * (tanh((v(cat) - 4.7) * 300) + 1) / 2"
+    code, figures, output = run(tmp_path, window)
+    assert code != 0
+    assert "offset_mv" not in figures
+    assert "monotonically" in output
