@@ -130,15 +130,15 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l76 lab=RSTB}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 880 0 0 {name=MP10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {injection latch, reset wins} 490 840 0 0 0.15 0.15 {}
+T {INJB at the rail, so nor_3 never floats at VDD33 when RST rises} 490 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 910 0 1 {name=l79 lab=nor_3}
-C {devices/lab_pin.sym} 400 880 0 0 {name=l80 lab=RST}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l80 lab=INJB}
 C {devices/lab_pin.sym} 440 850 0 1 {name=l81 lab=VDD33}
 C {devices/lab_pin.sym} 440 880 0 1 {name=l82 lab=VDD33}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 880 0 0 {name=MP11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {injection latch, reset wins} 910 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 910 0 1 {name=l83 lab=INJ}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l84 lab=INJB}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l84 lab=RST}
 C {devices/lab_pin.sym} 860 850 0 1 {name=l85 lab=nor_3}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l86 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 880 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -217,13 +217,13 @@ C {devices/lab_pin.sym} 20 1510 0 1 {name=l133 lab=INJRAMPB}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l134 lab=INJRAMP}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1540 0 0 {name=MP17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {time-out} 490 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1540 0 0 {name=MP17 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {time-out, stiff against the RSTB kick} 490 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l137 lab=INJOUT}
 C {devices/lab_pin.sym} 400 1540 0 0 {name=l138 lab=INJRAMPB}
 C {devices/lab_pin.sym} 440 1510 0 1 {name=l139 lab=VDD33}
 C {devices/lab_pin.sym} 440 1540 0 1 {name=l140 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1540 0 0 {name=MN17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1540 0 0 {name=MN17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {time-out} 910 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 1510 0 1 {name=l141 lab=INJOUT}
 C {devices/lab_pin.sym} 820 1540 0 0 {name=l142 lab=INJRAMPB}

@@ -4,41 +4,55 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=CAT}
-C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VREC}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=VSS}
-C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=RG}
-C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=KG}
-C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=VMID}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSWITCH l=0.45u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {switch: 7 mA mean into 1.7 pF at ss_cold with RG at VMID} 70 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=RM}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RG}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VREC}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VREC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MCASCODE l=0.45u w=540u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode 5.4x the switch, own well: RM stays below 3.6 V while CAT starts at 0 V} 490 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l5 lab=CAT}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=VMID}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=RM}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=RM}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MKEEP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper: the divider's replica copies this exact device} 910 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l9 lab=KM}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=KG}
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l11 lab=VREC}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VREC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MKEEPCAS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper cascode, same size as the replica's} 1330 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l13 lab=CAT}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=VMID}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l15 lab=KM}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=KM}
-C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-T {wire load} 1750 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1680 -30 0 1 {name=l17 lab=RM}
-C {devices/lab_pin.sym} 1680 30 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-T {wire load} 70 180 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 190 0 1 {name=l19 lab=CAT}
-C {devices/lab_pin.sym} 0 250 0 1 {name=l20 lab=VSS}
+
+N -160 -160 120 -160 {lab=VREC}
+N 120 -160 150 -160 {lab=VREC}
+N 150 -160 280 -160 {lab=VREC}
+N 280 -160 310 -160 {lab=VREC}
+N 120 -160 120 -30 {lab=VREC}
+N 120 0 150 0 {lab=VREC}
+N 150 0 150 -160 {lab=VREC}
+N 280 -160 280 -30 {lab=VREC}
+N 280 0 310 0 {lab=VREC}
+N 310 0 310 -160 {lab=VREC}
+N -160 0 80 0 {lab=RG}
+N -160 60 200 60 {lab=KG}
+N 200 60 200 0 {lab=KG}
+N 200 0 240 0 {lab=KG}
+N 120 30 120 100 {lab=RM}
+N 280 30 280 100 {lab=RM}
+N 120 100 200 100 {lab=RM}
+N 200 100 280 100 {lab=RM}
+N 280 100 420 100 {lab=RM}
+N 420 100 450 100 {lab=RM}
+N 420 100 420 130 {lab=RM}
+N 420 160 450 160 {lab=RM}
+N 450 160 450 100 {lab=RM}
+N 200 100 200 130 {lab=RM}
+N -160 160 380 160 {lab=VMID}
+N 420 190 420 240 {lab=CAT}
+N 420 240 500 240 {lab=CAT}
+N 500 240 620 240 {lab=CAT}
+C {devices/iopin.sym} -160 -160 0 1 {name=p2 lab=VREC}
+C {devices/ipin.sym} -160 0 0 0 {name=p4 lab=RG}
+C {devices/ipin.sym} -160 60 0 0 {name=p5 lab=KG}
+C {devices/ipin.sym} -160 160 0 0 {name=p6 lab=VMID}
+C {devices/iopin.sym} 620 240 0 0 {name=p1 lab=CAT}
+C {devices/iopin.sym} -160 300 0 1 {name=p3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MSWITCH l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {switch: with RG at VMID, CAT reaches 90%
+1.65 ns after RCH at ss_cold} -40 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MKEEP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keeper: 20 mV or less at 45 uA through
+the shared cascode, replica scales to it} 330 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=MCASCODE l=0.45u w=110u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, shared with the keeper: conducts at rest,
+so its gate capacitance is on CAT; RM stays below
+3.6 V above CAT at recharge start} 470 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 160 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {wire load} 120 200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 200 190 0 0 {name=l1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 270 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+T {wire load} 520 290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l2 lab=VSS}
+C {devices/lab_wire.sym} 350 100 0 0 {name=l3 lab=RM}

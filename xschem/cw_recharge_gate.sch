@@ -127,9 +127,9 @@ C {devices/lab_pin.sym} 1240 660 0 0 {name=l74 lab=VMID}
 C {devices/lab_pin.sym} 1280 630 0 1 {name=l75 lab=RY}
 C {devices/lab_pin.sym} 1280 660 0 1 {name=l76 lab=RY}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 660 0 0 {name=MN10 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode: keeps the switch below 3.6 V} 1750 620 0 0 0.15 0.15 {}
+T {cascode on VL3, so it holds off with VDD33 absent} 1750 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 630 0 1 {name=l77 lab=RY_CLAMP}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l78 lab=VDD33}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l78 lab=VL3}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l79 lab=RY_FOOT}
 C {devices/lab_pin.sym} 1700 660 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MN11 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -163,9 +163,9 @@ C {devices/lab_pin.sym} 1660 880 0 0 {name=l98 lab=VMID}
 C {devices/lab_pin.sym} 1700 850 0 1 {name=l99 lab=RYB}
 C {devices/lab_pin.sym} 1700 880 0 1 {name=l100 lab=RYB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MN14 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode: keeps the switch below 3.6 V} 70 1060 0 0 0.15 0.15 {}
+T {cascode on VL3, so it holds off with VDD33 absent} 70 1060 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l101 lab=RYB_CLAMP}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l102 lab=VDD33}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l102 lab=VL3}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l103 lab=RYB_FOOT}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1100 0 0 {name=MN15 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 440 1320 0 1 {name=l124 lab=RG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1320 0 0 {name=MN17 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {RG cascode, 3 mA} 910 1280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 1290 0 1 {name=l125 lab=RGZ}
-C {devices/lab_pin.sym} 820 1320 0 0 {name=l126 lab=VDD33}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l126 lab=VL3}
 C {devices/lab_pin.sym} 860 1350 0 1 {name=l127 lab=RGW}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1320 0 0 {name=MN18 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -212,18 +212,6 @@ C {devices/lab_pin.sym} 1280 1290 0 1 {name=l129 lab=RGW}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l130 lab=RCH}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1320 0 0 {name=MN19 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {half-size dummy: cancels the switch's kick on RGW} 1750 1280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1700 1290 0 1 {name=l133 lab=RGW}
-C {devices/lab_pin.sym} 1660 1320 0 0 {name=l134 lab=RCH1}
-C {devices/lab_pin.sym} 1700 1350 0 1 {name=l135 lab=RGW}
-C {devices/lab_pin.sym} 1700 1320 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN20 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RG finish to VMID: switch at VREC-VMID, 3.35 V or less} 70 1500 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l137 lab=RG}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l138 lab=RYB}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l139 lab=VMID}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 420 1540 0 0 {name=R1 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {default off without VDD33, 900 kOhm, 3 uA into VMID} 490 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1510 0 1 {name=l141 lab=VREC}
@@ -337,9 +325,9 @@ C {devices/lab_pin.sym} 1660 2200 0 0 {name=l212 lab=VMID}
 C {devices/lab_pin.sym} 1700 2170 0 1 {name=l213 lab=KG}
 C {devices/lab_pin.sym} 1700 2200 0 1 {name=l214 lab=KG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2420 0 0 {name=MN29 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode: keeps the switch below 3.6 V} 70 2380 0 0 0.15 0.15 {}
+T {cascode on VL3, so it holds off with VDD33 absent} 70 2380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2390 0 1 {name=l215 lab=KG_CLAMP}
-C {devices/lab_pin.sym} -20 2420 0 0 {name=l216 lab=VDD33}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l216 lab=VL3}
 C {devices/lab_pin.sym} 20 2450 0 1 {name=l217 lab=KG_FOOT}
 C {devices/lab_pin.sym} 20 2420 0 1 {name=l218 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 2420 0 0 {name=MN30 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -373,9 +361,9 @@ C {devices/lab_pin.sym} -20 2640 0 0 {name=l236 lab=VMID}
 C {devices/lab_pin.sym} 20 2610 0 1 {name=l237 lab=KGB}
 C {devices/lab_pin.sym} 20 2640 0 1 {name=l238 lab=KGB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 2640 0 0 {name=MN33 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode: keeps the switch below 3.6 V} 490 2600 0 0 0.15 0.15 {}
+T {cascode on VL3, so it holds off with VDD33 absent} 490 2600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 2610 0 1 {name=l239 lab=KGB_CLAMP}
-C {devices/lab_pin.sym} 400 2640 0 0 {name=l240 lab=VDD33}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l240 lab=VL3}
 C {devices/lab_pin.sym} 440 2670 0 1 {name=l241 lab=KGB_FOOT}
 C {devices/lab_pin.sym} 440 2640 0 1 {name=l242 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 2640 0 0 {name=MN34 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -474,3 +462,85 @@ C {sg13g2_pr/cap_cpara.sym} 1680 3520 0 0 {name=CW2 model=cparasitic C=5f spicep
 T {wire load} 1750 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 3490 0 1 {name=l291 lab=KG}
 C {devices/lab_pin.sym} 1680 3550 0 1 {name=l292 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 3740 0 0 {name=C13 model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
+T {2.5 pF: holds VL3 against the cascode gates' kick} 1330 3700 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1260 3710 0 1 {name=l293 lab=VL3}
+C {devices/lab_pin.sym} 1260 3770 0 1 {name=l294 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN20 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {RG finish to VMID: switch at VREC-VMID, 3.35 V or less} 70 1500 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l137 lab=RG}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l138 lab=RYB}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l139 lab=VMID}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 0 3960 0 0 {name=R11 w=0.5u l=300u model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+T {PRESENCE at VREC while VDD33 is missing} 70 3920 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 3930 0 1 {name=lR11t lab=VREC}
+C {devices/lab_pin.sym} 0 3990 0 1 {name=lR11b lab=PRESENCE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3960 0 0 {name=MP27 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {clamp: low level stops at VMID plus a threshold} 490 3920 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 3990 0 1 {name=lMP27d lab=PRESENCE_CLAMP}
+C {devices/lab_pin.sym} 400 3960 0 0 {name=lMP27g lab=VMID}
+C {devices/lab_pin.sym} 440 3930 0 1 {name=lMP27s lab=PRESENCE}
+C {devices/lab_pin.sym} 440 3960 0 1 {name=lMP27b lab=PRESENCE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3960 0 0 {name=MN36 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode on VL3} 910 3920 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 3930 0 1 {name=lMN36d lab=PRESENCE_CLAMP}
+C {devices/lab_pin.sym} 820 3960 0 0 {name=lMN36g lab=VL3}
+C {devices/lab_pin.sym} 860 3990 0 1 {name=lMN36s lab=PRESENCE_FOOT}
+C {devices/lab_pin.sym} 860 3960 0 1 {name=lMN36b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3960 0 0 {name=MN37 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {VDD33 present: PRESENCE low} 1330 3920 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 3930 0 1 {name=lMN37d lab=PRESENCE_FOOT}
+C {devices/lab_pin.sym} 1240 3960 0 0 {name=lMN37g lab=VDD33}
+C {devices/lab_pin.sym} 1280 3990 0 1 {name=lMN37s lab=VSS}
+C {devices/lab_pin.sym} 1280 3960 0 1 {name=lMN37b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3960 0 0 {name=MP28 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {VDD33 present: FORCE_OFF at VREC, forcing released} 1750 3920 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1700 3990 0 1 {name=lMP28d lab=FORCE_OFF}
+C {devices/lab_pin.sym} 1660 3960 0 0 {name=lMP28g lab=PRESENCE}
+C {devices/lab_pin.sym} 1700 3930 0 1 {name=lMP28s lab=VREC}
+C {devices/lab_pin.sym} 1700 3960 0 1 {name=lMP28b lab=VREC}
+C {sg13g2_pr/rhigh.sym} 0 4180 0 0 {name=R12 w=0.5u l=300u model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+T {FORCE_OFF low while VDD33 is missing} 70 4140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 4150 0 1 {name=lR12t lab=FORCE_OFF}
+C {devices/lab_pin.sym} 0 4210 0 1 {name=lR12b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 420 4180 0 0 {name=C14 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {200 fF: FORCE_OFF stays low on a VREC ramp} 490 4140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 4150 0 1 {name=lC14t lab=FORCE_OFF}
+C {devices/lab_pin.sym} 420 4210 0 1 {name=lC14b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4180 0 0 {name=MP29 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {three diodes: FORCE_OFF no lower than VREC less 3 V} 910 4140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 4210 0 1 {name=lMP29d lab=FORCE_DIODE1}
+C {devices/lab_pin.sym} 820 4180 0 0 {name=lMP29g lab=FORCE_DIODE1}
+C {devices/lab_pin.sym} 860 4150 0 1 {name=lMP29s lab=VREC}
+C {devices/lab_pin.sym} 860 4180 0 1 {name=lMP29b lab=VREC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4180 0 0 {name=MP30 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second diode} 1330 4140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 4210 0 1 {name=lMP30d lab=FORCE_DIODE2}
+C {devices/lab_pin.sym} 1240 4180 0 0 {name=lMP30g lab=FORCE_DIODE2}
+C {devices/lab_pin.sym} 1280 4150 0 1 {name=lMP30s lab=FORCE_DIODE1}
+C {devices/lab_pin.sym} 1280 4180 0 1 {name=lMP30b lab=FORCE_DIODE1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 4180 0 0 {name=MP31 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {third diode} 1750 4140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1700 4210 0 1 {name=lMP31d lab=FORCE_OFF}
+C {devices/lab_pin.sym} 1660 4180 0 0 {name=lMP31g lab=FORCE_OFF}
+C {devices/lab_pin.sym} 1700 4150 0 1 {name=lMP31s lab=FORCE_DIODE2}
+C {devices/lab_pin.sym} 1700 4180 0 1 {name=lMP31b lab=FORCE_DIODE2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4400 0 0 {name=MP32 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {no VDD33: sets RY, so RYB releases RG} 70 4360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 4430 0 1 {name=lMP32d lab=RY}
+C {devices/lab_pin.sym} -20 4400 0 0 {name=lMP32g lab=FORCE_OFF}
+C {devices/lab_pin.sym} 20 4370 0 1 {name=lMP32s lab=VREC}
+C {devices/lab_pin.sym} 20 4400 0 1 {name=lMP32b lab=VREC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 4400 0 0 {name=MP33 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {no VDD33: switch off} 490 4360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 4430 0 1 {name=lMP33d lab=RG}
+C {devices/lab_pin.sym} 400 4400 0 0 {name=lMP33g lab=FORCE_OFF}
+C {devices/lab_pin.sym} 440 4370 0 1 {name=lMP33s lab=VREC}
+C {devices/lab_pin.sym} 440 4400 0 1 {name=lMP33b lab=VREC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4400 0 0 {name=MP34 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {no VDD33: keeper off} 910 4360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 4430 0 1 {name=lMP34d lab=KG}
+C {devices/lab_pin.sym} 820 4400 0 0 {name=lMP34g lab=FORCE_OFF}
+C {devices/lab_pin.sym} 860 4370 0 1 {name=lMP34s lab=VREC}
+C {devices/lab_pin.sym} 860 4400 0 1 {name=lMP34b lab=VREC}
