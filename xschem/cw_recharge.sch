@@ -39,16 +39,16 @@ C {devices/ipin.sym} -160 60 0 0 {name=p5 lab=KG}
 C {devices/ipin.sym} -160 160 0 0 {name=p6 lab=VMID}
 C {devices/iopin.sym} 620 240 0 0 {name=p1 lab=CAT}
 C {devices/iopin.sym} -160 300 0 1 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MSWITCH l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MSWITCH l=0.45u w=90u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {switch: with RG at VMID, CAT reaches 90%
-1.65 ns after RCH at ss_cold} -40 -120 0 0 0.15 0.15 {}
+about 1.8 ns after RCH at ss_cold} -40 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MKEEP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {keeper: 20 mV or less at 45 uA through
 the shared cascode, replica scales to it} 330 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=MCASCODE l=0.45u w=110u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode, shared with the keeper: conducts at rest,
-so its gate capacitance is on CAT; RM stays below
-3.6 V above CAT at recharge start} 470 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=MCASCODE l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, shared with the keeper: it conducts at rest,
+so its gate capacitance (0.23 pF) counts in the IP load;
+RM stays 3.5 V or less above CAT at recharge start} 470 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 200 160 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 T {wire load} 120 200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l1 lab=VSS}

@@ -19,10 +19,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RCH}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD33}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RCH phase chain, 0.1 ns edges into 100 fF} 490 -40 0 0 0.15 0.15 {}
+T {RCH gated by VDD33_UP, so no recharge starts while the stacks are forced off} 490 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=RCH1}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=RCH}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=RCH_FOOT}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MP2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {RCH phase chain} 910 -40 0 0 0.15 0.15 {}
@@ -36,26 +36,26 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=RCH2}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=RCH1}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {RCH phase chain, drives the RY coupling cap} 1750 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP3 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives the RY coupling cap, stiff so that the latch's flip does not kick RCH3 past its rails} 1750 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l17 lab=RCH3}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=RCH2}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l19 lab=VDD33}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RCH phase chain, drives the RY coupling cap} 70 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drives the RY coupling cap, stiff so that the latch's flip does not kick RCH3 past its rails} 70 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=RCH3}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 lab=RCH2}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 220 0 0 {name=MP4 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {RCH phase chain, drives the RYB coupling cap} 490 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 220 0 0 {name=MP4 l=0.45u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives the RYB coupling cap, stiff against the latch's kick} 490 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l25 lab=RCH4}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l26 lab=RCH3}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l27 lab=VDD33}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l28 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN4 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RCH phase chain, drives the RYB coupling cap} 910 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN4 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drives the RYB coupling cap, stiff against the latch's kick} 910 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l29 lab=RCH4}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l30 lab=RCH3}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l31 lab=VSS}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 440 690 0 1 {name=l65 lab=RY}
 C {devices/lab_pin.sym} 400 660 0 0 {name=l66 lab=RYB}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l67 lab=VREC}
 C {devices/lab_pin.sym} 440 660 0 1 {name=l68 lab=VREC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MN9 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, weak against the clamp path} 910 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MN9 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 910 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l69 lab=RY}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l70 lab=RYB}
 C {devices/lab_pin.sym} 860 690 0 1 {name=l71 lab=VMID}
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 860 910 0 1 {name=l89 lab=RYB}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l90 lab=RY}
 C {devices/lab_pin.sym} 860 850 0 1 {name=l91 lab=VREC}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l92 lab=VREC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 880 0 0 {name=MN13 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, weak against the clamp path} 1330 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 880 0 0 {name=MN13 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 1330 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l93 lab=RYB}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l94 lab=RY}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l95 lab=VMID}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1320 0 0 {name=MN18 l=0.45u w=20u ng=2 m=1 m
 T {RG pull-down switch, 3 mA} 1330 1280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l129 lab=RGW}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l130 lab=RCH}
-C {devices/lab_pin.sym} 1280 1350 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 1280 1350 0 1 {name=l131 lab=RGW_FOOT}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 420 1540 0 0 {name=R1 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {default off without VDD33, 900 kOhm, 3 uA into VMID} 490 1500 0 0 0.15 0.15 {}
@@ -226,7 +226,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1540 0 0 {name=MN21 l=0.45u w=2u ng=1 m=1 mo
 T {KEN phase chain} 1330 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1510 0 1 {name=l147 lab=KEN1}
 C {devices/lab_pin.sym} 1240 1540 0 0 {name=l148 lab=KEN}
-C {devices/lab_pin.sym} 1280 1570 0 1 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l149 lab=KEN_FOOT}
 C {devices/lab_pin.sym} 1280 1540 0 1 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1540 0 0 {name=MP16 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {KEN phase chain} 1750 1500 0 0 0.15 0.15 {}
@@ -240,25 +240,25 @@ C {devices/lab_pin.sym} 20 1730 0 1 {name=l155 lab=KEN2}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l156 lab=KEN1}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l157 lab=VSS}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1760 0 0 {name=MP17 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1760 0 0 {name=MP17 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {KEN phase chain, drives the KG coupling cap} 490 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1790 0 1 {name=l159 lab=KEN3}
 C {devices/lab_pin.sym} 400 1760 0 0 {name=l160 lab=KEN2}
 C {devices/lab_pin.sym} 440 1730 0 1 {name=l161 lab=VDD33}
 C {devices/lab_pin.sym} 440 1760 0 1 {name=l162 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=MN23 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1760 0 0 {name=MN23 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {KEN phase chain, drives the KG coupling cap} 910 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 1730 0 1 {name=l163 lab=KEN3}
 C {devices/lab_pin.sym} 820 1760 0 0 {name=l164 lab=KEN2}
 C {devices/lab_pin.sym} 860 1790 0 1 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 860 1760 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1760 0 0 {name=MP18 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1760 0 0 {name=MP18 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {KEN phase chain, drives the KGB coupling cap} 1330 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l167 lab=KEN4}
 C {devices/lab_pin.sym} 1240 1760 0 0 {name=l168 lab=KEN3}
 C {devices/lab_pin.sym} 1280 1730 0 1 {name=l169 lab=VDD33}
 C {devices/lab_pin.sym} 1280 1760 0 1 {name=l170 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1760 0 0 {name=MN24 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1760 0 0 {name=MN24 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {KEN phase chain, drives the KGB coupling cap} 1750 1720 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 1730 0 1 {name=l171 lab=KEN4}
 C {devices/lab_pin.sym} 1660 1760 0 0 {name=l172 lab=KEN3}
@@ -348,8 +348,8 @@ C {devices/lab_pin.sym} 1280 2450 0 1 {name=l227 lab=KGB}
 C {devices/lab_pin.sym} 1240 2420 0 0 {name=l228 lab=KG}
 C {devices/lab_pin.sym} 1280 2390 0 1 {name=l229 lab=VREC}
 C {devices/lab_pin.sym} 1280 2420 0 1 {name=l230 lab=VREC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2420 0 0 {name=MN32 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, weak against the clamp path} 1750 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2420 0 0 {name=MN32 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 1750 2380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 2390 0 1 {name=l231 lab=KGB}
 C {devices/lab_pin.sym} 1660 2420 0 0 {name=l232 lab=KG}
 C {devices/lab_pin.sym} 1700 2450 0 1 {name=l233 lab=VMID}
@@ -489,9 +489,9 @@ C {devices/lab_pin.sym} 820 3960 0 0 {name=lMN36g lab=VL3}
 C {devices/lab_pin.sym} 860 3990 0 1 {name=lMN36s lab=PRESENCE_FOOT}
 C {devices/lab_pin.sym} 860 3960 0 1 {name=lMN36b lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3960 0 0 {name=MN37 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {VDD33 present: PRESENCE low} 1330 3920 0 0 0.15 0.15 {}
+T {VDD33 up: PRESENCE low} 1330 3920 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 3930 0 1 {name=lMN37d lab=PRESENCE_FOOT}
-C {devices/lab_pin.sym} 1240 3960 0 0 {name=lMN37g lab=VDD33}
+C {devices/lab_pin.sym} 1240 3960 0 0 {name=lMN37g lab=VDD33_UP}
 C {devices/lab_pin.sym} 1280 3990 0 1 {name=lMN37s lab=VSS}
 C {devices/lab_pin.sym} 1280 3960 0 1 {name=lMN37b lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3960 0 0 {name=MP28 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 0 4210 0 1 {name=lR12b lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 420 4180 0 0 {name=C14 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 T {200 fF: FORCE_OFF stays low on a VREC ramp} 490 4140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 4150 0 1 {name=lC14t lab=FORCE_OFF}
-C {devices/lab_pin.sym} 420 4210 0 1 {name=lC14b lab=VSS}
+C {devices/lab_pin.sym} 420 4210 0 1 {name=lC16b lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 4180 0 0 {name=MP29 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {three diodes: FORCE_OFF no lower than VREC less 3 V} 910 4140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 4210 0 1 {name=lMP29d lab=FORCE_DIODE1}
@@ -544,3 +544,47 @@ C {devices/lab_pin.sym} 860 4430 0 1 {name=lMP34d lab=KG}
 C {devices/lab_pin.sym} 820 4400 0 0 {name=lMP34g lab=FORCE_OFF}
 C {devices/lab_pin.sym} 860 4370 0 1 {name=lMP34s lab=VREC}
 C {devices/lab_pin.sym} 860 4400 0 1 {name=lMP34b lab=VREC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4400 0 0 {name=MP35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {VDD33_UP once VDD33 passes VMID plus a threshold, so the
+quench cascode's gate can hold CAT before the stacks are released} 1330 4360 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 4430 0 1 {name=lMP35d lab=VDD33_UP}
+C {devices/lab_pin.sym} 1240 4400 0 0 {name=lMP35g lab=VMID}
+C {devices/lab_pin.sym} 1280 4370 0 1 {name=lMP35s lab=VDD33}
+C {devices/lab_pin.sym} 1280 4400 0 1 {name=lMP35b lab=VDD33}
+C {sg13g2_pr/rhigh.sym} 1680 4400 0 0 {name=R13 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1680 4370 0 1 {name=lR13t lab=VDD33_UP}
+C {devices/lab_pin.sym} 1680 4430 0 1 {name=lR13b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4620 0 0 {name=MN39 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {RCH gate} 70 4580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 4590 0 1 {name=lMN39d lab=RCH_FOOT}
+C {devices/lab_pin.sym} -20 4620 0 0 {name=lMN39g lab=VDD33_UP}
+C {devices/lab_pin.sym} 20 4650 0 1 {name=lMN39s lab=VSS}
+C {devices/lab_pin.sym} 20 4620 0 1 {name=lMN39b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 4620 0 0 {name=MP36 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {RCH gate} 490 4580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 4650 0 1 {name=lMP36d lab=RCH1}
+C {devices/lab_pin.sym} 400 4620 0 0 {name=lMP36g lab=VDD33_UP}
+C {devices/lab_pin.sym} 440 4590 0 1 {name=lMP36s lab=VDD33}
+C {devices/lab_pin.sym} 440 4620 0 1 {name=lMP36b lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4620 0 0 {name=MN40 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {KEN gate} 910 4580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 4590 0 1 {name=lMN40d lab=KEN_FOOT}
+C {devices/lab_pin.sym} 820 4620 0 0 {name=lMN40g lab=VDD33_UP}
+C {devices/lab_pin.sym} 860 4650 0 1 {name=lMN40s lab=VSS}
+C {devices/lab_pin.sym} 860 4620 0 1 {name=lMN40b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4620 0 0 {name=MP37 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {KEN gate} 1330 4580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 4650 0 1 {name=lMP37d lab=KEN1}
+C {devices/lab_pin.sym} 1240 4620 0 0 {name=lMP37g lab=VDD33_UP}
+C {devices/lab_pin.sym} 1280 4590 0 1 {name=lMP37s lab=VDD33}
+C {devices/lab_pin.sym} 1280 4620 0 1 {name=lMP37b lab=VDD33}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4620 0 0 {name=MN41 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {RG pull-down gate, wide to keep the RG fall} 1750 4580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1700 4590 0 1 {name=lMN41d lab=RGW_FOOT}
+C {devices/lab_pin.sym} 1660 4620 0 0 {name=lMN41g lab=VDD33_UP}
+C {devices/lab_pin.sym} 1700 4650 0 1 {name=lMN41s lab=VSS}
+C {devices/lab_pin.sym} 1700 4620 0 1 {name=lMN41b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 4840 0 0 {name=C16 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {600 fF: holds VDD33_UP against the kicks of the gates it drives} 70 4800 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 4810 0 1 {name=lC16t lab=VDD33_UP}
+C {devices/lab_pin.sym} 0 4870 0 1 {name=lC16b lab=VSS}
