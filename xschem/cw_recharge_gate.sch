@@ -418,8 +418,8 @@ C {sg13g2_pr/rhigh.sym} 1260 3080 0 0 {name=R9 w=1u l=2.9u model=rhigh body=VSS 
 T {VMID ladder unit, 150 uA sinks the RG charge} 1330 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 3050 0 1 {name=l269 lab=VB1}
 C {devices/lab_pin.sym} 1260 3110 0 1 {name=l270 lab=VB2}
-C {sg13g2_pr/rhigh.sym} 1680 3080 0 0 {name=R10 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 1750 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1680 3080 0 0 {name=R10 w=1u l=1.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {short bottom unit: VMID at 0.34 VREC, so RM stays within 3.6 V of CAT at ff_hot while counting} 1750 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 3050 0 1 {name=l271 lab=VB2}
 C {devices/lab_pin.sym} 1680 3110 0 1 {name=l272 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 3300 0 0 {name=C5 model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
