@@ -551,7 +551,8 @@ C {devices/lab_pin.sym} 1280 4430 0 1 {name=lMP35d lab=VDD33_UP}
 C {devices/lab_pin.sym} 1240 4400 0 0 {name=lMP35g lab=VMID}
 C {devices/lab_pin.sym} 1280 4370 0 1 {name=lMP35s lab=VDD33}
 C {devices/lab_pin.sym} 1280 4400 0 1 {name=lMP35b lab=VDD33}
-C {sg13g2_pr/rhigh.sym} 1680 4400 0 0 {name=R13 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1680 4400 0 0 {name=R13 w=0.5u l=2000u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {5 MOhm: under 1 uA from VDD33 in sleep} 1750 4360 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 4370 0 1 {name=lR13t lab=VDD33_UP}
 C {devices/lab_pin.sym} 1680 4430 0 1 {name=lR13b lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 4620 0 0 {name=MN39 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
