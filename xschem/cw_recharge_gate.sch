@@ -462,10 +462,13 @@ C {sg13g2_pr/cap_cpara.sym} 1680 3520 0 0 {name=CW2 model=cparasitic C=5f spicep
 T {wire load} 1750 3480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 3490 0 1 {name=l291 lab=KG}
 C {devices/lab_pin.sym} 1680 3550 0 1 {name=l292 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 3740 0 0 {name=C13 model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
-T {2.5 pF: holds VL3 against the cascode gates' kick} 1330 3700 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1260 3710 0 1 {name=l293 lab=VL3}
-C {devices/lab_pin.sym} 1260 3770 0 1 {name=l294 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 3740 0 0 {name=C13 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+T {1.5 pF to VREC and 1.0 pF to VSS: VL3 holds its 0.6 VREC through fast VREC ramps} 1330 3700 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1260 3710 0 1 {name=l293 lab=VREC}
+C {devices/lab_pin.sym} 1260 3770 0 1 {name=l294 lab=VL3}
+C {sg13g2_pr/cap_cmim.sym} 1680 3740 0 0 {name=C17 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 3710 0 1 {name=l293b lab=VL3}
+C {devices/lab_pin.sym} 1680 3770 0 1 {name=l294b lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN20 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {RG finish to VMID: switch at VREC-VMID, 3.35 V or less} 70 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l137 lab=RG}
