@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 ROOT := $(CURDIR)
 CELLS := cw_bias cw_divider cw_comparator cw_control cw_holdoff cw_quench cw_recharge cw_recharge_gate cw_inject
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cw_quench cw_divider
+DRAWN := cw_quench cw_divider cw_recharge
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -15,8 +15,8 @@ rvmid vmid_src vmid 1k
 cvmid vmid 0 20p
 vkg kg 0 {vrec}
 
-* RG from the level shifter: VREC down to VMID plus a threshold, 0.2 ns edge through 200 Ohm
-vrg rg_src 0 pwl(0 {vrec} 1n {vrec} 1.2n {0.34*vrec+0.9})
+* RG from the level shifter: VREC down to VMID, 0.2 ns edge through 200 Ohm
+vrg rg_src 0 pwl(0 {vrec} 1n {vrec} 1.2n {0.34*vrec})
 rrg rg_src rg 200
 
 * hold the 3.3 V corner supply in the deck for the row's corners
@@ -28,7 +28,7 @@ set num_threads=1
 tran 5p 8n
 
 * RG halfway down to CAT at 90% of VREC
-let rg_half = (v(rg)[0] + 0.34 * v(vrec)[0] + 0.9) / 2
+let rg_half = (v(rg)[0] + 0.34 * v(vrec)[0]) / 2
 let cat_high = 0.9 * v(vrec)[0]
 meas tran start when v(rg)=rg_half fall=1
 meas tran done when v(cat)=cat_high rise=1

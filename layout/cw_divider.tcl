@@ -179,7 +179,7 @@ via via3 119.5 -28.5
 vwire metal4 119.5 -28.8 -6.7 0.6
 via via3 119.5 -7
 
-# keeper replica (32 um in 4 fingers, cascode 110 um in 10 fingers, as the
+# keeper replica (32 um in 4 fingers, cascode 100 um in 10 fingers, as the
 # keeper and the recharge cascode) and the gate clamp (8 um). The rings
 # carry contacts on their sides only, so each gate leaves its lower bar
 # on Metal1 across the ring.
@@ -214,7 +214,7 @@ set rep1_x 125.0
 set rep2_x 134.0
 set clamp_x 148.0
 pmos xrep1 $rep1_x $py 8 4
-pmos xrep2 $rep2_x $py 11 10
+pmos xrep2 $rep2_x $py 10 10
 pmos xclamp $clamp_x $py 8 1
 
 # replica_mid: keeper replica drains, cascode replica sources and its ring
@@ -233,10 +233,10 @@ via via2 [pull_x 0] -71.5
 hwire metal3 -71.5 [expr {[pull_x 0] - 0.2}] [expr {$rep1_ring + 2.1}] 0.4
 
 # ladder_top: cascode replica drains to the head unit
-ptap $rep2_x 10 0 -63.5
-hwire metal3 -63.5 89.8 [expr {[pstrip $rep2_x 10] + 0.2}] 0.4
-via via2 90.0 -63.5
-vwire metal2 90.0 -63.7 -43.7
+ptap $rep2_x 10 0 -64.5
+hwire metal3 -64.5 89.8 [expr {[pstrip $rep2_x 10] + 0.2}] 0.4
+via via2 90.0 -64.5
+vwire metal2 90.0 -64.7 -43.7
 
 # KGR: pull-up foot, keeper replica gate, clamp source and ring
 vwire metal2 [pull_x 5] -63.79 -78.2

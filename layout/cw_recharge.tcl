@@ -53,13 +53,13 @@ proc ring_tie {xring xout y} {
 load cw_recharge -silent
 snap internal
 
-# switch: 100 um in 10 fingers; keeper: 32 um in 4 fingers; both with
-# their bulk on VREC. Cascode: 110 um in 10 fingers, bulk on RM.
-set switch_w 10
+# switch: 90 um in 10 fingers; keeper: 32 um in 4 fingers; both with
+# their bulk on VREC. Cascode: 100 um in 10 fingers, bulk on RM.
+set switch_w 9
 set switch_nf 10
 set keeper_w 8
 set keeper_nf 4
-set cascode_w 11
+set cascode_w 10
 set cascode_nf 10
 set keeper_x [expr {[ring_width $switch_nf] + 3.0}]
 set cascode_y [expr {$switch_w + 2.72 + 3.5}]

@@ -78,8 +78,8 @@ N 1120 -100 1120 -70 {}
 N 1120 -40 1120 -70 {}
 N 1120 -10 1120 30 {lab=replica_mid}
 C {devices/lab_wire.sym} 1120 30 0 0 {name=l79 sig_type=std_logic lab=replica_mid}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 60 0 0 {name=M2 l=0.45u w=110u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {replica of the recharge cascode, 110 um} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 60 0 0 {name=M2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica of the recharge cascode, 100 um} 1140 50 0 0 0.2 0.2 {}
 N 1120 60 1120 30 {}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l83 sig_type=std_logic lab=VMID}
 N 1120 90 1120 120 {lab=ladder_top}

@@ -28,9 +28,3 @@ C {devices/lab_pin.sym} 320 60 0 1 {name=l2 lab=VSS}
 T {switch: 15 mA at 1 V across the stack,
 CAT fall 1.25 ns at ss_cold} 360 70 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 370 -50 0 0 {name=l3 lab=QM}
-C {sg13g2_pr/cap_cpara.sym} 420 -20 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 420 10 0 0 {name=l4 lab=VSS}
-T {wire load} 440 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 460 -150 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 460 -120 0 0 {name=l5 lab=VSS}
-T {wire load} 480 -140 0 0 0.15 0.15 {}

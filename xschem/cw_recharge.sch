@@ -49,10 +49,4 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=MCASCODE l=0.45u w=100u ng=10 m
 T {cascode, shared with the keeper: it conducts at rest,
 so its gate capacitance (0.23 pF) counts in the IP load;
 RM stays 3.5 V or less above CAT at recharge start} 470 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 160 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-T {wire load} 120 200 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 200 190 0 0 {name=l1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 270 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-T {wire load} 520 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l2 lab=VSS}
 C {devices/lab_wire.sym} 350 100 0 0 {name=l3 lab=RM}
