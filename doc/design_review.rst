@@ -152,7 +152,7 @@ The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-c
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed by reading its netlists and the waveforms of a clean-clone CI run, with single-bench runs where a case needed one. The cases are R1 to R12 of the design review of the plan. The fixes below went into the circuit, and each case has a row of ``signoff/cascode_warden.toml``, a block configuration or a recorded run. Rows still missed stand in ``signoff/pending``.
+The first circuit was reviewed by reading its netlists and the waveforms of a clean-clone CI run, with single-bench runs where a case needed one. The cases are R1 to R12 of the design review of the plan. Each fix went in at its cause, and each case has a row of ``signoff/cascode_warden.toml``, a block configuration, a test or a recorded run. Rows still missed stand in ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +166,22 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
    * - R1
      - The 2 um keeper dropped 0.2 to 0.41 V feeding the sense ladder, so the threshold sat 0.48 to 0.73 V below CAT after a recharge and 96 to 380 mV below it at rest.
      - high
-     - The keeper is a 32 um PMOS onto the middle node of the recharge stack and shares its cascode. The REF replica is the same 32 um and 110 um pair, with the gate levels of the keeper.
+     - The keeper is a 32 um PMOS onto the middle node of the recharge stack and shares its cascode. The REF replica is the same 32 um and 100 um pair with the keeper's gate level.
      - quench bench, rows ``cat_rest``, ``distance_rest``, ``distance_count_low`` and ``distance_count_high``; load bench, row ``keeper_drop``
    * - R2
      - The IP load on CAT was 1.76 pF, 1.26 pF of it from a 540 um recharge cascode that conducts at rest.
      - high
-     - The recharge cascode is 110 um and shared with the keeper, and VMID sits at 0.34 VREC so that the smaller cascode stays within 3.6 V.
-     - load bench, row ``ip_load``
+     - The recharge cascode is 100 um and shared with the keeper, the switch is 90 um, RG is held at VMID for full drive, and VMID sits at 0.34 VREC so that the smaller cascode stays nearer 3.6 V. The keeper's own cascode is gone.
+     - load bench, row ``ip_load``; recharge block, row ``block_rise``
    * - R3
      - A comparator follower reached a VCE of 1.604 V at ff_cold, and VCB stayed up in sleep.
      - high
-     - npn diode clamps hold the load swing whatever VDD33 is, and a pass device with a sleep pull-down sits between VCB and the cascode gates.
+     - Four npn13G2 diodes from VDD33 across each load clamp the swing to about one VBE, and the follower collector resistor is longer. A PMOS passes VCB to the cascode gates and an NMOS pulls them to VSS in sleep, while the REF ladder stays on.
      - rows ``vce``, ``vce_sleep``, ``powerup_vce`` and ``vce_cutoff`` at every corner
    * - R4
      - The dead time was 11.76 ns at ss_cold, and the hold-off spread by 42% from tt to ss_cold.
      - high
-     - The hold-off and the time-out are set by rppd and cap_cmim instead of the starved bias.
+     - The hold-off and the time-out inverters are starved at their foot by rppd instead of a mirror device, so each ramp follows R times C. The hold-off is 4.2 ns nominal.
      - holdoff bench, rows ``holdoff_slow`` and ``rch_timeout``; quench bench, row ``dead``
    * - R5
      - The dead time took the first ARM rise, which a time-out also gives, and the sleep current added signed rail currents.
@@ -191,28 +191,28 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
    * - R6
      - The REF ladder settles in about 0.3 us, and the settle bench recharged at 50 ns on an unsettled REF, which was the whole cause of the open settle row.
      - medium
-     - The quench bench fires its first avalanche after more than 1 us, the top bench starts at 500 ns and the settle bench recharges at 600 ns. Each post script fails unless REF moved 1 mV or less in the 200 ns before. The quench bench prints the power-up-to-ready time.
+     - The quench bench fires its first avalanche after more than 1 us, the top bench starts at 500 ns and the settle bench recharges at 600 ns. Each post script fails unless REF moved 1 mV or less in the 200 ns before. The threshold bench is a DC sweep, settled by construction. The quench bench prints the power-up-to-ready time.
      - tests ``test_unsettled_ref_fails`` of the quench, settle and top post scripts; figure ``quench.ready_ns``
    * - R7
      - Logic overshoot put 4.19 V on hv devices while counting and in sleep, and VREC before VDD33 put 5.33 V on the quench cascode.
      - medium
-     - Slower and clamped logic edges in cw_holdoff, cw_control and cw_recharge_gate, and a recharge level shifter gated on VDD33 against VMID so that neither stack can charge CAT without VDD33.
+     - Both stacks are forced off until VDD33 passes VMID plus a threshold, and the level-shifter cascodes take their gates from a VREC ladder tap. Stack orders and driver sizes in cw_control, cw_holdoff and cw_inject stop inner nodes from being pumped. Overshoot at the fast corners, where VDD33 itself is 3.6 V, is still open.
      - rows ``stress_counting``, ``stress_sleep`` and ``powerup_stress``
    * - R8
      - The cycle latch had no power-on state, an avalanche early in a recharge was fed for about 4.3 ns, QG could rise before RG was back at VREC, and the re-arm sweep ran only in a development bench.
      - medium
-     - The cycle latch is defined at power-up and in sleep. The recharge stops as soon as DETB falls again while RCH is high. The overlap is measured. The sweep is the make target ``rearm-sweep``.
-     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; recharge_hit bench; row ``rearm_overlap``; ``doc/rearm_sweep.rst``
+     - The wake capacitor goes to VDD33, so a power-up with PD low runs as a wake-up, and the latch clear is blocked while the wake force is on. The path from DETB to the end of RCH is faster. The overlap is measured as a gap. The sweep is the make target ``rearm-sweep``.
+     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; recharge_hit bench, row ``recharge_hit_quench``; row ``rearm_overlap``; ``doc/rearm_sweep.rst``. The charge of a recharge-struck avalanche is still about four times a normal one (``review_recharge_hit``)
    * - R9
      - VREC drew 188 uA at tt and 297 uA at ff_hot in sleep from the VMID and REF ladders.
      - low
-     - Printed as ``wake.ivrec_sleep_ua``. The REF ladder stays on, because it needs about 0.3 us to settle against a 200 ns wake-up.
+     - Printed as ``wake.ivrec_sleep_ua``. The REF ladder stays on, because it needs about 0.3 us to settle against a 200 ns wake-up. The VMID ladder must hold VMID against the cascode's gate charge, so it was not weakened.
      - figure ``wake.ivrec_sleep_ua``
    * - R10
      - Every leaf schematic was a grid of devices with a label on each pin.
      - medium
-     - cw_comparator, cw_divider and cw_quench are drawn with wires, signal from left to right, the npn arrays as instance arrays and sizing notes beside the devices.
-     - the schematics, and LVS of each drawn block against its schematic
+     - cw_comparator, cw_divider, cw_quench and cw_recharge are drawn with wires, signal from left to right, the npn arrays as instance arrays and sizing notes beside the devices.
+     - the schematics, and LVS of the three drawn blocks against theirs
    * - R11
      - Only ``.ci/run`` installed the Python packages.
      - low
@@ -221,5 +221,65 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
    * - R12
      - The offset at ff_cold was -42.9 mV, mean minus 3 sigma of 40 samples.
      - high
-     - The follower and restore terms were cut at their cause and the keeper replica now matches the keeper.
-     - threshold bench, row ``offset`` with 40 samples at every corner
+     - The threshold bench now measures on the real keeper and keeper gate. The terms were split: the largest is the REF ladder ratio, which puts the threshold 2.245% of the rest level below it (112 mV at 5.0 V), a ratio rather than a fixed 100 mV.
+     - threshold bench, row ``offset`` with 40 samples at every corner; ``review_threshold_ratio`` in ``signoff/pending``
+
+Review of the amended plan after the first circuit
+--------------------------------------------------
+
+The amendments behind R1 to R12 (keeper on the recharge cascode, full-size replica, VMID at 0.34 VREC, VDD33-gated level shifter, compensated junctions in the sense ladder, clamped comparator load, rppd hold-off, wake capacitor to VDD33) were reviewed again by reading the specification, the plan and a list of the amendments, with hand calculation from the model cards and no simulation. Some cases rest on a reading that the circuit does not have, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Junctions of the sense ladder under-compensated, so SENSE undershoots by about 0.4 V at the cathode after a recharge.
+     - high
+     - None needed. The case read three resistors in series. The ladder is 70 kOhm over two 70 kOhm legs in parallel, so the top junction sits at 2/3 and the bottom ones at 1/6 of CAT, which is what the junction capacitors are sized for.
+     - ``signoff/cw_divider.toml``, row ``block_undershoot`` on the extracted divider; settle bench, row ``settle_below``
+   * - M2
+     - A REF ladder sized for 45 uA against a sense ladder at 24 uA would unbalance the base-current terms.
+     - high
+     - None needed. The sense ladder is 105 kOhm (47 uA at 5 V), the REF ladder draws the same, and the two source resistances are within a few percent.
+     - threshold bench, row ``offset``
+   * - M3
+     - The SENSE overshoot after a recharge (0.4 to 1.1 V at the cathode) delays the detection of an avalanche that comes soon after the re-arm, and can push the reaction past 1.2 ns.
+     - medium
+     - None yet. The overshoot is the price of a compensation that never undershoots at any cap corner, because cap_cmim moves by 10% while the rhigh body capacitance does not.
+     - quench bench, row ``reaction`` at 40 Mcounts/s and ``distance_count_high``; settle bench, row ``settle_above``; an avalanche closer to the re-arm than 15 ns has no row yet (``review_overshoot_reaction``)
+   * - M4
+     - The 100 um recharge cascode sees more than 3.6 V at recharge start when RG falls fast.
+     - medium
+     - Covered by the stress row. VMID was lowered for it, and the worst figure stands with the stress rows.
+     - row ``stress_counting``
+   * - M5
+     - The npn diode clamp is idle at the design swing or drives the follower VCE above 1.5 V.
+     - medium
+     - None needed. The clamps limit the largest load drop (0.69 to 0.82 V in the quench bench) and sit off at the trip point.
+     - rows ``vce`` and ``vce_cutoff`` at every corner
+   * - M6
+     - A resistor-timed hold-off departs from the specification's current-starved inverter and could draw static current.
+     - medium
+     - The hold-off is still an inverter on cap_cmim, starved at its foot by rppd, so it stays within the specification's description. No DC path exists in any state.
+     - wake bench, row ``sleep``; holdoff bench
+   * - M7
+     - A power-up only behaves as a wake-up for VDD33 ramps faster than about 0.3 us, and real supplies ramp in 10 us to 10 ms.
+     - medium
+     - None yet. A power-on reset held until VDD33 and VREC are valid is needed, and a power-up bench with 10 us and 1 ms ramps.
+     - open (``review_slow_ramp``)
+   * - M8
+     - VMID at 0.34 VREC is 1.615 V at 4.75 V, below the plan's 1.65 V, and puts 3.47 V across the cascode's gate at rest.
+     - low
+     - Accepted. 3.47 V is within the 3.6 V of the voltage plan.
+     - rows ``stress_counting`` and ``stress_sleep``
+   * - M9
+     - The quench stack's top device, if as wide as its switch, sees up to 4.4 V at quench onset.
+     - medium
+     - None needed. The quench cascode is five times its switch.
+     - row ``stress_counting``

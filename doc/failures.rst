@@ -51,6 +51,24 @@ Power-up with PD low left the cycle latch random
 The re-arm sweep missed avalanche starts
    The start crossing of the avalanche falls 1.3 ps before the trigger crossing, outside the window of the sweep's post script. The window now opens 0.3 ns before the trigger.
 
+Reverse rail order charged CAT
+   With VREC up before VDD33 the RY and RYB latch started with RYB high, so RG sat at VMID and CAT followed VREC while the quench cascode's gate was at 0 V (powerup bench, ff_hot, 5.33 V). Releasing the force at 0.8 V of VDD33 still let power-on RCH and KEN pulses charge CAT (4.13 V). The stacks are now forced off through rhigh pull-ups until VDD33 passes VMID plus a threshold, and RCH and KEN are ignored until then.
+
+Recharge too slow without the VMID hold
+   With RG falling only to VMID plus a threshold, CAT took 2.73 ns to reach 90% at ss_cold and the dead time was 12.84 ns (quench bench). The NMOS that finishes RG at VMID is kept, made safe by the force.
+
+VMID lifted by latch leakage
+   Latch holds with their gate near VMID leaked into VMID and lifted it to 0.41 VREC, which put 3.79 V on the recharge cascode at ff_hot (quench bench). The holds are 6 um long and VMID sits at 0.34 VREC.
+
+VL3 lagged the VREC ramp
+   VL3, decoupled only to VSS, lagged a 20 ns VREC ramp, so a level-shifter cascode saw 4.31 V at ss_cold (quench and wake benches). Its decoupling is split, 1.5 pF to VREC and 1.0 pF to VSS.
+
+Sleep current from the VDD33 detector
+   A 300 um rhigh pull-down under the VDD33 detector drew 4.5 uA from VDD33 in sleep, which gave 5.69 uA at ff_hot against the specification's 5 uA (wake bench). It is 2000 um long.
+
+Injection latch kicked above VDD33
+   A NOR node of cw_inject floated at VDD33 and the reset edge kicked it to 3.97 V at ff_hot (quench bench). The stack order is swapped.
+
 Sense path
 ----------
 
@@ -81,11 +99,23 @@ SENSE settled from below after a recharge
 A sense-ladder resistor hid an uncompensated inner node
    Each sense-ladder resistor was one rhigh device, whose model puts half of its body capacitance at each end, so the simulated divider had no inner node. Drawn as two units in series, or simulated as four (development bench of the divider alone with an ideal 5 V step through 150 Ohm), SENSE undershot its final value by 137 mV (ss_hot) to 183 mV cathode-referred (ff_hot), more than the 100 mV threshold. The middle of each resistor now has its own cap_cmim to CAT, sized at twice its body capacitance on the top resistor and one fifth of it on the bottom ones, and C1 is 11 um square. On the extracted divider the undershoot after a cathode step is 2.5 mV or less at every corner (signoff/cw_divider.toml).
 
+Benches at ss_cold did not finish
+   After the npn diode clamps were added, the wake, powerup and top benches at ss_cold ran past the 30-minute time-out, while the other corners finished in 3 to 10 minutes. The clamp npns sit at zero current for most of each run, and in the cold their self-heating nodes stall the solver. With ``rshunt=1e10`` in the project's simulator options the wake bench at ss_cold finishes in about 6 minutes. The shunts draw under 1 nA a node, which only adds to the sleep current that the bench reports.
+
 npn13G2 operating point fails in the cold
    With every rail up at time zero and the comparator asleep, the npn13G2 devices sit at zero current and the operating point at ss_cold fails with 'timestep too small'. The benches now ramp the rails from 0 V in 20 ns with PD high, which gives a trivial operating point.
 
 REF and VCB collapsed in every hold-off and in wake-up
    The REF ladder hung from VREC through a replica whose gate was the keeper gate KG, which is off from the detection to the re-arm and through the whole wake timer. The whole-circuit quench bench at tt showed REF and VCB near 0 V after PD release, DETB at mid-rail and a recharge loop with no re-arm. The replica's gate now sits on its own copy of the KG pull-up and clamp (KGR), at the keeper's on-level, so REF follows the keeper's level whatever the sequence does.
+
+Follower VCE of 1.60 V at ff_cold
+   The first-stage load swing grew with the tail current and so with VDD33, and VBE grows in the cold (quench bench, ff_cold, 1.604 V). Four npn diodes across each load clamp the drop to about one VBE and the follower collector resistor is longer: 1.305 V at ff_cold and 1.361 V at ss_cold.
+
+DC threshold sweeps failed or stalled
+   The operating point failed in 31 of 41 mismatch samples at ff_cold, because the latches of cw_recharge_gate have two DC states. The bench sets nodesets on the awake state. The sweep also stalled where the sense npns cut off, because their self-heating node has no path at zero current, so each has a 1e10 Ohm shunt, which moves the offset by 0.18 mV against 1e12. Three bracketing sweeps took 20 s a sample, so the bench now runs one ratio-spaced sweep of 1000 steps in about 4 s.
+
+The missing-bleed fault passed the DC threshold bench
+   In a DC sweep the starved collector settles at a VCE of 1.37 V at ff_cold, so the planted missing-bleed fault is aimed at the quench bench's VCE row, which reads 1.54 V at tt with it.
 
 Self-test logic
 ---------------

@@ -55,13 +55,16 @@ Every figure is from a schematic simulation (no layout is drawn yet) in a `make 
 
 ## Commands
 
-You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yosys and OpenROAD for the flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command.
+You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Verilog, Yosys and OpenROAD for the flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 (both `make` and `make test` install the pinned packages of `requirements.txt` first), `$PYTHON_EXE` with the klayout module, and `signoff`, the project's sign-off command.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf cells, compiles the sequencer for d_cosim and runs the main job: the whole front end with the sequencer counting eight injections at tt (`signoff sim signoff/cascode_warden.toml top --corner tt`). |
-| `make test` | CI: the unit tests, then `signoff run` whole on each configuration in `signoff/`. `.ci/run` installs the Python packages and calls it. |
+| `make test` | CI: the unit tests, then `signoff run` whole on each configuration in `signoff/`: `cascode_warden.toml` (the locked rows on the whole front end) and one analog configuration for each drawn block. `.ci/run` calls it. |
 | `make sim BENCH=quench CORNER=ss_cold` | One bench at one corner, while designing. |
+| `make layout` | Draws the three laid-out blocks with their Magic scripts into `build/gds/`. |
+| `make crossings` | Runs the threshold, settle and quench benches once at the crossed corners and writes `doc/crossings.rst` (outside CI). |
+| `make rearm-sweep` | Sweeps a second avalanche through the recharge and re-arm at tt and writes `doc/rearm_sweep.rst` (outside CI). |
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
@@ -72,10 +75,12 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yo
 | Folder | Contents |
 |---|---|
 | `xschem/` | the nine leaf cells, schematics and symbols |
+| `layout/` | Magic Tcl scripts of cw_quench, cw_divider and cw_recharge, the resistor marker step, and `rules.py`, the own LU.b and wide-metal spacing check |
 | `spice/` | `cw_frontend.spice`, which wires the leaves |
 | `benches/` | ngspice decks, the SPAD bench model, the d_cosim wrapper, post scripts |
 | `rtl/`, `tb/` | `cw_selftest.sv`, its bench around a behavioural front end, the reset test |
 | `flow/` | the OpenROAD flow script of the sequencer |
-| `signoff/` | the configuration, the copied locked limits, the pending list |
-| `tests/` | pytest for the measurements, and `faults/` with the planted faults |
-| `doc/` | datasheet, design review, design failures, plots |
+| `signoff/` | the whole-circuit configuration, one analog configuration for each drawn block, the copied locked limits, the pending list |
+| `crossings/`, `mk/` | the crossed-corner configuration and runner, make fragments |
+| `tests/` | pytest for the measurements and the rule script, `cases/` with the rule cases, and `faults/` with the planted faults |
+| `doc/` | datasheet, design review, design failures, crossed corners, re-arm sweep, plots |
