@@ -43,11 +43,12 @@ cdetb detb 0 60f
 * Start near the awake state. The keeper gate's level shifter latches and
 * the cold npns make the operating point hard to find without a hint. A
 * nodeset on a node that a cell no longer has is only a warning.
-.nodeset v(kg)={0.38*vrec + 0.65} v(vmid)={0.38*vrec} v(rg_idle)={vrec} v(cat)={vrec}
+.nodeset v(kg)={0.34*vrec + 0.65} v(vmid)={0.34*vrec} v(rg_idle)={vrec} v(cat)={vrec}
 + v(xrechargegate.rch1)={vdd} v(xrechargegate.rch2)=0 v(xrechargegate.rch3)={vdd} v(xrechargegate.rch4)=0
 + v(xrechargegate.ken1)=0 v(xrechargegate.ken2)={vdd} v(xrechargegate.ken3)=0 v(xrechargegate.ken4)={vdd}
 + v(xrechargegate.kgon)={vdd} v(xrechargegate.kgbon)=0 v(xrechargegate.ryon)=0 v(xrechargegate.rybon)={vdd}
-+ v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.38*vrec} v(xrechargegate.kgb)={vrec}
++ v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.34*vrec} v(xrechargegate.kgb)={vrec}
++ v(xrechargegate.vdd33_up)={vdd} v(xrechargegate.presence)={0.34*vrec + 0.65} v(xrechargegate.force_off)={vrec}
 + v(nbias)=0.95 v(sense)={vrec/3} v(ref)={0.31*vrec} v(vcb)={0.52*vrec}
 + v(xcomparator.vcb_internal)={0.52*vrec} v(xcomparator.emitter)=0.8
 + v(xcomparator.load_sense)={vdd-0.6} v(xcomparator.load_ref)={vdd-0.3}

@@ -18,7 +18,7 @@ vclk clk_src 0 pulse(0 {vdd12} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd12})
 rrst rst_src rst_n 100
-vstart start_src 0 pwl(0 0 500n 0 500.1n {vdd12})
+vstart start_src 0 pwl(0 0 700n 0 700.1n {vdd12})
 rstart start_src start 100
 
 * sleep while the rails come up, release at 60 ns
@@ -29,7 +29,7 @@ rpd pd_src pd 100
 .control
 set num_threads=1
 save cat xdut.ref test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
-tran 20p 970n
+tran 20p 1170n
 write top.raw
 .endc
 .end

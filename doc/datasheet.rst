@@ -1,9 +1,9 @@
 cascode-warden datasheet
 ========================
 
-cascode-warden quenches and recharges one wire-bonded SPAD on IHP SG13G2. The cathode (CAT) idles at the recharge rail VREC, so the SPAD sits 5 V above breakdown. An avalanche pulls CAT down, a compensated rhigh and cap_cmim divider passes one third of it to SENSE, and an npn13G2 comparator with hv NMOS cascodes trips when SENSE falls below REF. REF comes from a second ladder that hangs from VREC through a replica of the keeper, so the threshold sits 100 mV (cathode-referred) below the level that the keeper actually holds. The comparator output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, a current-starved hold-off runs, and a stacked hv PMOS recharges CAT. Every device that sees the 5 V swing is a 3.3 V sg13_hv device in a stack of two, with the cascode next to CAT wider than its switch so that the middle node stays near the cascode gate in every transient.
+cascode-warden quenches and recharges one wire-bonded SPAD on IHP SG13G2. The cathode (CAT) idles at the recharge rail VREC, so the SPAD sits 5 V above breakdown. An avalanche pulls CAT down, a compensated rhigh and cap_cmim divider passes one third of it to SENSE, and an npn13G2 comparator with hv NMOS cascodes trips when SENSE falls below REF. A 32 um keeper holds CAT within about 17 mV of VREC at rest through the recharge stack's own cascode, and REF comes from a second ladder that hangs from VREC through a replica of that keeper and cascode, so the threshold sits about 100 mV (cathode-referred) below the one level that both the keeper and every recharge leave. The comparator output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, an rppd-starved hold-off on cap_cmim runs, and a stacked hv PMOS recharges CAT. Every device that sees the 5 V swing is a 3.3 V sg13_hv device in a stack of two.
 
-All figures below come from schematic simulations (no layout is drawn yet) of the run named in the README.
+The divider, the quench stack and the recharge stack are drawn in Magic and every bench simulates their extracted netlists (capacitance only). The comparator and the other cells are simulated from their schematics with estimated wire loads. The figures below name the run they come from.
 
 Ports
 -----
@@ -104,12 +104,12 @@ cw_selftest (SystemVerilog, VDD12 domain, 100 MHz clock, asynchronous active-low
 Power sequence
 --------------
 
-The quench cascode's gate is on VDD33, so VDD33 must be up whenever VREC is above 3.6 V. Bring VDD33 up before VREC, and take VREC down before VDD33. Without VDD33, rhigh pull-ups hold the recharge gate RG and the keeper gate KG at VREC (off). The power-up bench runs both orders. In the reverse order the slow rhigh pull-up lets the recharge switch conduct during a fast VREC ramp, CAT follows VREC and the quench cascode sees the full VREC (see the results), so the order above is a requirement, not a recommendation.
+Bring VDD33 up before VREC, and take VREC down before VDD33. The front end also survives the reverse order: until VDD33 passes VMID plus a threshold, rhigh pull-ups force RG and the keeper gate KG to VREC and the level shifter ignores RCH and KEN, so CAT stays near 0 V and the quench cascode, whose gate is on VDD33, sees 0.34 V or less (power-up bench). A power-up with PD held low runs as a wake-up only when VDD33 rises within about 0.3 us, so hold PD high until the rails are up. The REF ladder needs about 0.36 us from power-up at ss_cold to settle within 1 mV (``quench.ready_ns``), and the first avalanches before that meet a threshold that is still moving.
 
 Results
 -------
 
-The figures come from schematic simulations (no layout is drawn yet) in the ``make test`` run recorded in the README, at the corners tt, ss_cold, ss_hot and ff_hot.
+The figures come from the clean-clone CI run of commit 90482df named in the README, with cw_divider, cw_quench and cw_recharge extracted from their layouts and the other cells from their schematics. The threshold offsets are from a single-bench run after the REF head unit was shortened.
 
 .. list-table::
    :header-rows: 1
@@ -119,85 +119,135 @@ The figures come from schematic simulations (no layout is drawn yet) in the ``ma
      - ss_cold
      - ss_hot
      - ff_hot
+     - ff_cold
      - Limit
    * - Reaction (ns)
-     - 0.77
-     - 0.97
-     - 1.04
-     - 0.69
+     - 0.67
+     - 0.78
+     - 0.85
+     - 0.56
+     - 0.53
      - 1.2
    * - Cathode fall 90% to 10% (ns)
-     - 0.92
-     - 1.14
-     - 1.28
-     - 0.82
+     - 0.87
+     - 1.03
+     - 1.20
+     - 0.75
+     - 0.62
      - 1.5
    * - Dead time (ns)
-     - 9.15
-     - 11.76
-     - 11.28
-     - 7.66
+     - 8.45
+     - 9.73
+     - 10.69
+     - 7.52
+     - 6.84
      - 12
    * - Power at 40 Mcounts/s (mW)
-     - 12.8
-     - 9.6
-     - 9.7
-     - 16.9
+     - 13.4
+     - 10.1
+     - 10.2
+     - 18.4
+     - 17.7
      - 15 at tt
    * - Charge per avalanche (pC)
-     - 4.2
-     - 4.7
-     - 5.0
-     - 4.0
+     - 4.00
+     - 4.26
+     - 4.64
+     - 3.72
+     - 3.45
+     -
+   * - VREC minus CAT at rest (mV)
+     - 11.8
+     - 9.8
+     - 14.8
+     - 16.6
+     - 10.7
+     - 30
+   * - Power-up to ready (ns)
+     - 273
+     - 365
+     - 286
+     - 195
+     - 240
      -
    * - Wake-up (ns)
      - 87
      - 107
      - 107
      - 76
+     - 76
      - 200
    * - Sleep current, VDD33 and VDD12 (uA)
-     - 0.056
-     - 0.047
-     - 0.075
-     - 0.074
+     - 0.80
+     - 0.60
+     - 0.70
+     - 1.18
+     - 0.98
      - 5 at ff_hot
-   * - npn VCE while counting (V)
-     - 1.47
-     - 1.44
-     - 1.30
-     - 1.45
-     - 1.5
-   * - Threshold offset without mismatch (mV)
-     - -3.0
-     - 1.9
-     - 6.2
-     - -6.4
+   * - VREC current in sleep (uA)
+     - 206
+     - 141
+     - 180
+     - 327
+     - 257
      -
+   * - npn VCE while counting (V)
+     - 1.27
+     - 1.37
+     - 1.18
+     - 1.19
+     - 1.33
+     - 1.5
+   * - Threshold offset, nominal sample (mV)
+     - 0.0 (mean of 40)
+     - 4.6
+     - 6.5
+     - -5.0
+     - -6.5
+     -
+   * - IP load on CAT (pF)
+     - 0.78
+     - 0.80
+     - 0.80
+     - 0.75
+     - 0.75
+     - 0.8
    * - Injections counted by the sequencer
      - 8
      - 8
      - 8
      - 8
      - 8
+     - 8
    * - Largest hv device voltage while counting (V)
-     - 3.79
-     - 3.57
-     - 3.49
-     - 4.19
+     - 3.64
+     - 3.54
+     - 3.45
+     - 3.91
+     - 3.90
      - 3.6
 
-The threshold offset over 40 mismatch samples at tt is -19.6 mV to +15.5 mV (mean and 3 sigma), against 30 mV.
+The ss_cold count is from a single-bench run with the sequencer started at 700 ns. The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
 
 .. image:: plots/quench_cycle.png
 
-The plot is made by ``doc/plots/make_plots.py`` from the quench bench's waveforms at tt.
+The quench cycle plot is made by ``doc/plots/make_plots.py`` from the quench bench's waveforms at tt of an earlier run and was not redrawn for this circuit.
+
+The three drawn blocks, made from their GDS by ``doc/plots/layout_png.py``:
+
+.. image:: plots/layout_cw_divider.png
+
+.. image:: plots/layout_cw_quench.png
+
+.. image:: plots/layout_cw_recharge.png
 
 Figures that miss their limits stand in ``signoff/pending`` with their reasons.
 
 Limitations
 -----------
 
-- The comparator, the divider and both stacks are not drawn yet, so every figure is from the schematic with estimated wire loads.
-- The recharge cascode is sized for the 3.6 V rule at the start of a recharge, and its gate capacitance puts about 1.5 pF of the IP's own load on CAT, against a planned 0.5 pF.
+- The comparator is not drawn yet, so its figures carry estimated wire loads rather than extracted ones.
+- At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
+- The divider's compensation keeps SENSE from undershooting at every cap corner, at the cost of an overshoot of up to 1.2 V (cathode-referred) after a recharge at the slow corners. While it decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 173 mV 25 ns after the previous avalanche at ss_cold.
+- An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.
 - The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.

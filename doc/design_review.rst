@@ -202,7 +202,7 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
      - The cycle latch had no power-on state, an avalanche early in a recharge was fed for about 4.3 ns, QG could rise before RG was back at VREC, and the re-arm sweep ran only in a development bench.
      - medium
      - The wake capacitor goes to VDD33, so a power-up with PD low runs as a wake-up, and the latch clear is blocked while the wake force is on. The path from DETB to the end of RCH is faster. The overlap is measured as a gap. The sweep is the make target ``rearm-sweep``.
-     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; recharge_hit bench, row ``recharge_hit_quench``; row ``rearm_overlap``; ``doc/rearm_sweep.rst``. The charge of a recharge-struck avalanche is still about four times a normal one (``review_recharge_hit``)
+     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; recharge_hit bench, row ``recharge_hit_quench``; row ``rearm_overlap`` (open: with RG held at VMID the gap is negative, see ``signoff/pending``); ``doc/rearm_sweep.rst``. The charge of a recharge-struck avalanche is still about four times a normal one (``review_recharge_hit``)
    * - R9
      - VREC drew 188 uA at tt and 297 uA at ff_hot in sleep from the VMID and REF ladders.
      - low
@@ -221,7 +221,7 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
    * - R12
      - The offset at ff_cold was -42.9 mV, mean minus 3 sigma of 40 samples.
      - high
-     - The threshold bench now measures on the real keeper and keeper gate. The terms were split: the largest is the REF ladder ratio, which puts the threshold 2.245% of the rest level below it (112 mV at 5.0 V), a ratio rather than a fixed 100 mV.
+     - The threshold bench now measures on the real keeper and keeper gate. The terms were split: the largest was the REF ladder ratio, which put the threshold 2.245% of the rest level below it (112 mV at 5.0 V). The REF head unit went from 34.4 to 31.7 um, which centres the threshold at 5.0 V (0.0 mV mean at tt).
      - threshold bench, row ``offset`` with 40 samples at every corner; ``review_threshold_ratio`` in ``signoff/pending``
 
 Review of the amended plan after the first circuit

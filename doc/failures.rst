@@ -114,6 +114,15 @@ Follower VCE of 1.60 V at ff_cold
 DC threshold sweeps failed or stalled
    The operating point failed in 31 of 41 mismatch samples at ff_cold, because the latches of cw_recharge_gate have two DC states. The bench sets nodesets on the awake state. The sweep also stalled where the sense npns cut off, because their self-heating node has no path at zero current, so each has a 1e10 Ohm shunt, which moves the offset by 0.18 mV against 1e12. Three bracketing sweeps took 20 s a sample, so the bench now runs one ratio-spaced sweep of 1000 steps in about 4 s.
 
+Threshold sweeps lost their operating point after the merge
+   In the clean-clone CI run after the keeper, the recharge gate and VMID changed, 86 of 200 threshold runs found no DC operating point, because the nodesets still named VMID at 0.38 VREC and did not cover the new VDD33 detector. With the nodesets brought up to date all 40 tt samples and every nominal corner run converge, but about a third of the ss_cold mismatch samples still fail (listed in ``signoff/pending``).
+
+Threshold 112 mV below the rest level at 5 V
+   The REF ladder's 34.4 um head unit set REF at 0.32585 of the ladder top against the sense ratio of 0.33333, so the threshold sat 2.245% of CAT below the rest level, and the offset of 40 samples reached -32.7 mV at ff_cold and -33.8 mV at ff_hot (clean-clone CI). A 31.7 um head unit centres it at 5.0 V: 0.0 mV mean at tt, and -6.5 mV (ff_cold) to +6.5 mV (ss_hot) on the nominal samples.
+
+The top bench injected before REF had settled at ss_cold
+   At ss_cold REF needs about 365 ns from power-up to settle within 1 mV, and the top bench started its injections at 500 ns, so its post script refused the run (REF moved 2.77 mV in the 200 ns before). The sequencer now starts at 700 ns, and the ss_cold run counts 8.
+
 The missing-bleed fault passed the DC threshold bench
    In a DC sweep the starved collector settles at a VCE of 1.37 V at ff_cold, so the planted missing-bleed fault is aimed at the quench bench's VCE row, which reads 1.54 V at tt with it.
 

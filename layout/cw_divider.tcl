@@ -103,9 +103,9 @@ via via5 16.7 -22.75 0.9
 rect metal6 14.9 -24.6 22.0 -20.9
 
 # REF ladder: nine rhigh units of 20 x 167.2 um in a serpentine between
-# dummies, the 34.4 um head unit below it
+# dummies, the 31.7 um head unit below it
 gen xref 80 0 sg13g2::rhigh xref w 20 l 167.2 m 1 nx 11 bar 0 guard 1 snake 0
-gen xtop 80 -45 sg13g2::rhigh xtop w 20 l 34.4 m 1 nx 1 bar 0 guard 1 snake 0
+gen xtop 80 -42.3 sg13g2::rhigh xtop w 20 l 31.7 m 1 nx 1 bar 0 guard 1 snake 0
 proc ref_x {column} { return [expr {91.02 + 20.48 * $column}] }
 set ref_bottom 1.21
 set ref_top 168.89
@@ -236,7 +236,7 @@ hwire metal3 -71.5 [expr {[pull_x 0] - 0.2}] [expr {$rep1_ring + 2.1}] 0.4
 ptap $rep2_x 10 0 -64.5
 hwire metal3 -64.5 89.8 [expr {[pstrip $rep2_x 10] + 0.2}] 0.4
 via via2 90.0 -64.5
-vwire metal2 90.0 -64.7 -43.7
+vwire metal2 90.0 -64.7 -41.0
 
 # KGR: pull-up foot, keeper replica gate, clamp source and ring
 vwire metal2 [pull_x 5] -63.79 -78.2

@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 1080 60 0 0 {name=l83 sig_type=std_logic lab=VMID}
 N 1120 90 1120 120 {lab=ladder_top}
 C {devices/lab_wire.sym} 1120 120 0 0 {name=l85 sig_type=std_logic lab=ladder_top}
 T {REF ladder, 10000 um2 class units, static} 1200 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1120 150 0 0 {name=R4 w=20u l=34.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {head unit, sets REF 100 mV below CAT/3} 1140 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1120 150 0 0 {name=R4 w=20u l=31.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {head unit, sets REF 100 mV below CAT/3 at 5 V} 1140 140 0 0 0.2 0.2 {}
 N 1120 180 1120 210 {}
 C {devices/lab_wire.sym} 1120 210 0 0 {name=l90 sig_type=std_logic lab=tap9}
 C {sg13g2_pr/rhigh.sym} 1120 240 0 0 {name=R5 w=20u l=167.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -1,6 +1,6 @@
 # cascode-warden
 
-cascode-warden is an active quench and recharge front end for one external wire-bonded SPAD on IHP SG13G2. The cathode (CAT) rests at the recharge rail VREC, 5 V above breakdown. A compensated rhigh and cap_cmim divider scales CAT by one third into SENSE, and a cascoded npn13G2 comparator trips when SENSE falls 100 mV (cathode-referred) below the recharged level. Its output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, a current-starved hold-off runs, and a stacked hv PMOS then recharges CAT to VREC. Every device across the 5 V swing is a 3.3 V sg13_hv device in a stack of two. A SystemVerilog sequencer fires TEST injections through cap_cmim and counts the PULSE outputs for production self-test.
+cascode-warden is an active quench and recharge front end for one external wire-bonded SPAD on IHP SG13G2. The cathode (CAT) rests at the recharge rail VREC, 5 V above breakdown, held there by a keeper that shares the recharge stack's cascode. A compensated rhigh and cap_cmim divider scales CAT by one third into SENSE, and a cascoded npn13G2 comparator trips when SENSE falls about 100 mV (cathode-referred) below the recharged level, against a REF ladder that hangs from VREC through a replica of the keeper. Its output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, an rppd-starved hold-off runs, and a stacked hv PMOS then recharges CAT to VREC. Every device across the 5 V swing is a 3.3 V sg13_hv device in a stack of two. A SystemVerilog sequencer fires TEST injections through cap_cmim and counts the PULSE outputs for production self-test.
 
 ```
             VREC ──────────┬────────────────┬──────────────────┐
@@ -20,38 +20,52 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-Every figure is from a schematic simulation (no layout is drawn yet) in a `make test` run of these circuits on a clean clone, the worst of the corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. Rows that miss stand in `signoff/pending`.
+The figures come from the clean-clone `.ci/run` of commit 90482df, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Where a figure comes from a later single-bench run, the row says so. Rows that miss stand in `signoff/pending`.
+
+That run ended with SIGNOFF FAIL on four rows that were not yet listed: the threshold bench found no operating point in 86 of its 200 mismatch runs, the top bench at ss_cold started its injections before REF had settled, and the re-arm overlap came out negative at every corner. After it, the threshold bench's nodesets were brought to the new recharge gate and VMID, the REF head unit went from 34.4 to 31.7 um to centre the threshold, the top bench starts at 700 ns, and the offset and overlap rows were listed in `signoff/pending`. These changes were checked by single-bench runs only (threshold at tt and part of ss_cold, top at ss_cold, the divider's own configuration); `.ci/run` was not run again on the final commit.
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
-| Reaction, threshold crossing to quench onset | quench | 1.04 ns (ss_hot), 0.77 ns at tt | 1.2 ns | met |
-| Cathode fall, 90% to 10% | quench | 1.28 ns (ss_hot) | 1.5 ns | met |
-| Dead time | quench | 11.76 ns (ss_cold), 9.15 ns at tt | 12 ns | met |
-| npn VCE while counting | quench | 1.47 V (tt) | 1.5 V | met |
-| Power at 40 Mcounts/s, tt | quench | 12.8 mW | 15 mW | met |
-| Charge per avalanche | quench | 5.0 pC (ss_hot), 4.2 pC at tt | printed | |
-| Threshold offset, mean and 3 sigma of 40 samples, tt | threshold | -19.6 to +15.5 mV | 30 mV | met |
-| npn VCE in sleep and wake-up | wake | 1.45 V (tt) | 1.5 V | met |
-| Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
-| Sleep current into VDD33 and VDD12, ff_hot | wake | 0.074 uA | 5 uA | met |
-| Injections counted by the whole circuit, tt | top | 8 | 8 | met |
-| Injections counted, every corner | top | 8 | 8 | met |
-| Sequencer bench, 64 events | seq | 64 | 64 | met |
-| Unknown sequencer outputs after reset | seq | 0 | 0 | met |
-| Sequencer slack, slow and fast, 5% derate | flow | 0.27 ns, 0.114 ns | 0 ns or more | met |
-| Sequencer routing violations | flow | 0 | 0 | met |
-| Timing jitter, estimate from .noise (stretch) | jitter | 0.24 ps (ss_hot) | 30 ps | met |
-| Reaction, stretch | quench | 1.04 ns (ss_hot) | 0.8 ns | missed at ss_cold and ss_hot |
-| npn VCE with the sense npn cut off | threshold | 1.34 V (ff_hot) | 1.5 V | met |
-| SENSE below its final value after a recharge | settle | 1.68 V (ss_cold) | 10 mV | open |
-| Largest hv device voltage while counting | quench | 4.19 V (ff_hot), 3.79 V at tt | 3.6 V | open |
-| Largest hv device voltage over sleep and wake-up | wake | 4.18 V (ff_hot) | 3.6 V | open |
-| Largest hv device voltage over power-up, both orders | powerup | 5.33 V (ff_hot) | 3.6 V | open |
-| npn VCE over power-up, both orders | powerup | 1.47 V (tt) | 1.5 V | met |
+| Reaction, threshold crossing to quench onset | quench | 0.85 ns (ss_hot), 0.67 ns at tt | 1.2 ns | met |
+| Cathode fall, 90% to 10% | quench | 1.20 ns (ss_hot) | 1.5 ns | met |
+| Dead time | quench | 10.69 ns (ss_hot), 8.45 ns at tt | 12 ns | met |
+| npn VCE while counting | quench | 1.37 V (ss_cold) | 1.5 V | met |
+| Power at 40 Mcounts/s, tt | quench | 13.4 mW | 15 mW | met |
+| Charge per avalanche | quench | 4.64 pC (ss_hot), 4.00 pC at tt | printed | |
+| VREC minus CAT after more than 1 us at rest | quench | 16.6 mV (ff_hot) | 30 mV | met |
+| Threshold distance at the cathode, first avalanche after a rest | quench | 53.6 mV (ss_hot) to 101 mV (ff_cold) | 70 to 130 mV | open |
+| Threshold distance, avalanches 25 ns apart | quench | 105 mV (ff_hot) to 173 mV (ss_cold) | 70 to 130 mV | open above 130 mV |
+| QG sets per regular avalanche | quench | 1 | exactly 1 | met |
 | Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
+| Power-up to ready (REF within 1 mV) | quench | 365 ns (ss_cold), 273 ns at tt | printed | |
+| Threshold offset, mean and 3 sigma of 40 samples | threshold | -18.5 to +18.5 mV at tt, -14.9 to +23.5 mV over the ss_cold samples that ran (single-bench run after the head-unit change) | 30 mV | open: no operating point in part of the ss_cold samples |
+| npn VCE with the sense npn cut off | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
+| Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
+| Sleep current into VDD33 and VDD12, ff_hot | wake | 1.18 uA | 5 uA | met |
+| npn VCE in sleep and wake-up | wake | 1.37 V (ss_cold) | 1.5 V | met |
+| VREC current in sleep | wake | 327 uA (ff_hot), 206 uA at tt | printed | |
 | PULSE without an avalanche | wake | 0 | 0 | met |
+| Injections counted by the whole circuit | top | 8 at tt, ss_hot, ff_hot and ff_cold; 8 at ss_cold in a single-bench run with the start at 700 ns | 8 | met |
+| SENSE below its final value after a recharge | settle | 0.17 mV (ff_hot) | 10 mV | met |
+| SENSE above its final value after a recharge | settle | 1218 mV (ss_cold) | 300 mV | open |
+| IP load on CAT at rest | load | 0.801 pF (ss_hot), 0.777 pF at tt | 0.8 pF | open |
+| Keeper drop at the sense ladder's current | load | 16.6 mV (ff_hot) | 30 mV | met |
+| Hold-off, slowest corner | holdoff | 5.03 ns (ss_hot), 4.15 ns at tt | 6.0 ns | met |
+| RCH time-out, fastest corner | holdoff | 2.63 ns (ff_cold) | 2.5 ns or more | met |
+| Armed, no PULSE, after a power-up with PD low | powerup_awake | armed, 0 PULSEs at every corner | | met |
+| Largest hv device voltage while counting | quench | 3.91 V (ff_hot), 3.64 V at tt | 3.6 V | open |
+| Largest hv device voltage over sleep and wake-up | wake | 4.04 V (ff_cold) | 3.6 V | open |
+| Largest hv device voltage over power-up, both orders | powerup | 4.01 V (ss_cold), 3.92 V at tt | 3.6 V | open |
+| npn VCE over power-up, both orders | powerup | 1.37 V (ss_cold) | 1.5 V | met |
+| Timing jitter, estimate from .noise (stretch) | jitter | 0.25 ps (ss_hot) | 30 ps | met |
+| Reaction, stretch | quench | 0.85 ns (ss_hot) | 0.8 ns | missed at ss_hot |
+| CAT fall through the drawn quench stack alone, 1.7 pF | cw_quench | 0.54 ns (ss_hot) | 1.25 ns | met, extracted |
+| SENSE undershoot after a cathode step, drawn divider alone | cw_divider | 2.5 mV (ss_cold) | 10 mV | met, extracted |
+| CAT rise through the drawn recharge stack alone, 1.7 pF | cw_recharge | 1.26 ns (ss_hot) | 1.15 ns | open, extracted |
+| LU.b and wide-metal spacing, own script, three drawn blocks | rules | 0 and 0 | 0 | met |
 | Model dead time against the transistors | model | not built | 10% | open |
-| LU.b and wide-metal spacing, own script | rules | not built | 0 | open |
+
+The comparator is not drawn yet. `make crossings` ran the threshold, settle and quench benches at six crossed corners; `doc/crossings.rst` lists every result, failures too.
 
 ## Commands
 
