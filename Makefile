@@ -46,7 +46,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # draw each block with its Magic script, in a fresh folder so that no saved cell is reused
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< $(ROOT)/$@ > magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS for $*, see build/layout/$*/magic.log"; exit 1; }

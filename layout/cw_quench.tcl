@@ -1,22 +1,13 @@
 # cw_quench layout
 
+source [file join [file dirname [info script]] common.tcl]
+
 # Both devices come from the kit's generator, each with a full guard ring
 # that ties the substrate. The gate bars stay on Metal1 (no gate vias),
 # because gate vias put Metal2 closer than 0.21 um to the strip ends.
 proc device_params {fingers} {
     return [list w 11 l 0.45 nf $fingers m 1 guard 1 full_metal 1 \
         conn_gates 1 topc 1 botc 1 viagate 0 glc 1 grc 1 gtc 1 gbc 1]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
 }
 
 # centre of strip i of a device whose ring starts at x0

@@ -1,28 +1,6 @@
 # cw_recharge layout
 
-proc gen {name x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell {*}$args
-    select cell $name
-    move to ${x}um ${y}um
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y {size 0.3}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # A generated PMOS with a ring that is its bulk; the gates are joined on
 # Metal1 at both ends, without gate vias, which sit 0.20 um from the strips.
@@ -40,14 +18,6 @@ proc tap {x fingers first y} {
     for {set i $first} {$i <= $fingers} {incr i 2} {
         via via2 [strip $x $i] $y
     }
-}
-
-# ring to a Metal3 bar through a landing beside the ring side at xring
-proc ring_tie {xring xout y} {
-    rect metal1 [expr {min($xring, $xout - 0.5)}] [expr {$y - 0.5}] [expr {max($xring, $xout + 0.5)}] [expr {$y + 0.5}]
-    rect metal2 [expr {$xout - 0.5}] [expr {$y - 0.5}] [expr {$xout + 0.5}] [expr {$y + 0.5}]
-    via via1 [expr {$xout - 0.2}] [expr {$y - 0.2}]
-    via via2 [expr {$xout + 0.2}] [expr {$y + 0.2}]
 }
 
 load cw_recharge -silent
