@@ -38,7 +38,7 @@ That run ended with SIGNOFF FAIL on four rows that were not yet listed: the thre
 | QG sets per regular avalanche | quench | 1 | exactly 1 | met |
 | Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
 | Power-up to ready (REF within 1 mV) | quench | 365 ns (ss_cold), 273 ns at tt | printed | |
-| Threshold offset, mean and 3 sigma of 40 samples | threshold | -18.5 to +18.5 mV at tt, -14.9 to +23.5 mV over the ss_cold samples that ran (single-bench run after the head-unit change) | 30 mV | open: no operating point in part of the ss_cold samples |
+| Threshold offset, mean and 3 sigma of 40 samples | threshold | -25.1 mV (ff_hot) to +27.0 mV (ss_hot), -18.3 to +18.3 mV at tt; at ss_cold 14 of 41 runs found no operating point, the rest give -13.4 to +23.0 mV (second clean-clone run, final commit) | 30 mV | open at ss_cold |
 | npn VCE with the sense npn cut off | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
 | Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
 | Sleep current into VDD33 and VDD12, ff_hot | wake | 1.18 uA | 5 uA | met |
@@ -82,7 +82,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
-`.ci/run` on a clean clone of this project took 1125 s (about 19 minutes) on this 8-core machine, with the verdict SIGNOFF OPEN: every row that misses is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 90482df ran for more than 57 minutes on this 8-core machine, about 35 of them beside a `make crossings` run, and was stopped in its faults stage after its spec checks had ended SIGNOFF FAIL (see Results). A second clean-clone `.ci/run`, of commit 1b2fc8d (the final circuit), was started at 06:34 UTC and had not finished its spec checks when this page was written, about 25 minutes later; the threshold figures above come from its finished runs, and no verdict of it is recorded.
 
 ## Files
 
