@@ -103,6 +103,18 @@ def average(t, v, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+SETTLE_WINDOW = 200e-9
+SETTLE_V = 1e-3
+
+
+def require_settled(t, v, at, event):
+    """Fail unless v moved by SETTLE_V or less in the SETTLE_WINDOW before `at`."""
+    keep = window(t, at - SETTLE_WINDOW, at)
+    drift = float(np.max(np.abs(v[keep] - value_at(t, v, at))))
+    if drift > SETTLE_V:
+        raise MeasureError(f"REF moves {drift * 1e3:.2f} mV in the {SETTLE_WINDOW * 1e9:.0f} ns before {event}")
+
+
 def worst(values, largest=True):
     """The worst of several figures: the largest, or the smallest."""
     values = [float(value) for value in values]

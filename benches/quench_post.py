@@ -15,8 +15,6 @@ SOURCES = ("xsupply.vsource_rec", "xsupply.vsource_33", "xsupply.vsource_12")
 SOURCE_NODES = ("xsupply.rec_src", "xsupply.vdd33_src", "xsupply.vdd12_src")
 LATE_GAP = 20e-9
 REARM_HOLD = 1e-9
-SETTLE_WINDOW = 200e-9
-SETTLE_V = 1e-3
 
 
 def branch(waves, source):
@@ -111,12 +109,9 @@ def avalanche_figures(time, waves, trigger, until, interrupted):
 def ready_figures(time, waves, first):
     """REF settled before the first avalanche, and the time from power-up to ready."""
     ref = waves["xdut.ref"]
+    measure.require_settled(time, ref, first, "the first avalanche")
     final = measure.value_at(time, ref, first)
-    keep = measure.window(time, first - SETTLE_WINDOW, first)
-    drift = float(np.max(np.abs(ref[keep] - final)))
-    if drift > SETTLE_V:
-        raise MeasureError(f"REF moves {drift * 1e3:.2f} mV in the {SETTLE_WINDOW * 1e9:.0f} ns before the first avalanche")
-    outside = np.nonzero((np.abs(ref - final) > SETTLE_V) & (time < first))[0]
+    outside = np.nonzero((np.abs(ref - final) > measure.SETTLE_V) & (time < first))[0]
     settled = float(time[outside[-1] + 1]) if outside.size else float(time[0])
 
     # rails up: the later of VREC and VDD33 through 90% of its level at the first avalanche

@@ -4,15 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-
-
-SETTLE_WINDOW = 200e-9
-SETTLE_V = 1e-3
 
 
 def figures(waves):
@@ -23,11 +17,7 @@ def figures(waves):
     released = measure.crossing(time, rch, measure.maximum(time, rch) / 2, "fall", after=started)
 
     # REF must have settled before the recharge starts
-    ref = waves["v(ref)"]
-    keep = measure.window(time, started - SETTLE_WINDOW, started)
-    drift = float(np.max(np.abs(ref[keep] - measure.value_at(time, ref, started))))
-    if drift > SETTLE_V:
-        raise MeasureError(f"REF moves {drift * 1e3:.2f} mV in the {SETTLE_WINDOW * 1e9:.0f} ns before the recharge")
+    measure.require_settled(time, waves["v(ref)"], started, "the recharge")
     final_cat, final_sense = cat[-1], sense[-1]
     if final_cat < 1.0:
         raise MeasureError(f"CAT ends at {final_cat:.3g} V, not recharged")

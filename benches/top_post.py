@@ -4,16 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).parent))
 import measure  # noqa: E402
 import stress  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BITS = 8
-SETTLE_WINDOW = 200e-9
-SETTLE_V = 1e-3
 
 
 def logic(volts, rail, name):
@@ -34,11 +30,7 @@ def figures(waves):
         raise MeasureError("no TEST injection")
 
     # REF must have settled before the first injection
-    ref = waves["xdut.ref"]
-    keep = measure.window(time, tests[0] - SETTLE_WINDOW, tests[0])
-    drift = float(np.max(np.abs(ref[keep] - measure.value_at(time, ref, tests[0]))))
-    if drift > SETTLE_V:
-        raise MeasureError(f"REF moves {drift * 1e3:.2f} mV in the {SETTLE_WINDOW * 1e9:.0f} ns before the first injection")
+    measure.require_settled(time, waves["xdut.ref"], tests[0], "the first injection")
     pulses = measure.crossings(time, waves["pulse"], rail / 2, "rise")
     return {
         "counted": float(count),
