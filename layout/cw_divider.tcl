@@ -116,15 +116,20 @@ vwire metal2 $ref_tap_x $ref_bottom -12.0
 vwire metal2 [ref_x 1] $ref_bottom -9.2
 hwire metal2 -9.1 98.0 [expr {[ref_x 1] + 0.2}] 0.4
 
+# ring side at xring to the VSS bar at -7 through a landing from x to x + 1.4
+proc ring_to_vss {xring x} {
+    rect metal1 [expr {min($xring, $x)}] -30.0 [expr {max($xring, $x + 1.4)}] -28.0
+    rect metal2 $x -30.0 [expr {$x + 1.4}] -28.0
+    via via1 [expr {$x + 0.4}] -29.5
+    via via2 [expr {$x + 0.4}] -28.5
+    rect metal3 $x -29.0 [expr {$x + 1.4}] -28.0
+    via via3 [expr {$x + 0.9}] -28.5
+    vwire metal4 [expr {$x + 0.9}] -28.8 -6.7 0.6
+    via via3 [expr {$x + 0.9}] -7
+}
+
 # head unit ring to VSS
-rect metal1 77.0 -30.0 80.54 -28.0
-rect metal2 77.0 -30.0 78.4 -28.0
-via via1 77.4 -29.5
-via via2 77.4 -28.5
-rect metal3 77.0 -29.0 78.4 -28.0
-via via3 77.9 -28.5
-vwire metal4 77.9 -28.8 -6.7 0.6
-via via3 77.9 -7
+ring_to_vss 80.54 77.0
 
 # keeper replica gate pull-up: 0.5 x 300 um as six 50 um units in series
 gen xpull 110 -65 sg13g2::rhigh xpull w 0.5 l 50 m 1 nx 6 bar 0 guard 1 snake 0
@@ -135,14 +140,7 @@ foreach column {1 3} {
 foreach column {0 2 4} {
     rect metal2 [expr {[pull_x $column] + 0.18}] -13.495 [expr {[pull_x [expr {$column + 1}]] - 0.18}] -13.125
 }
-rect metal1 116.9 -30.0 120.0 -28.0
-rect metal2 118.6 -30.0 120.0 -28.0
-via via1 119.0 -29.5
-via via2 119.0 -28.5
-rect metal3 118.6 -29.0 120.0 -28.0
-via via3 119.5 -28.5
-vwire metal4 119.5 -28.8 -6.7 0.6
-via via3 119.5 -7
+ring_to_vss 116.9 118.6
 
 # keeper replica (32 um in 4 fingers, cascode 100 um in 10 fingers, as the
 # keeper and the recharge cascode) and the gate clamp (8 um). The rings
