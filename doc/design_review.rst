@@ -126,8 +126,8 @@ The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-c
    * - A2
      - The cycle latch has no defined state at power-on with PD low, and a sleep request during a recharge sets and clears it at once. A start with the latch set and QG low, or with the latch clear and DETB low, would leave CAT at 0 V until PD is toggled.
      - high
-     - None yet. Every bench starts in sleep, so no bench shows this case.
-     - open, listed in ``signoff/pending`` (``review_cycle_latch``)
+     - The wake capacitor goes to VDD33, so a power-up with PD low runs as a wake-up, and the latch clear is blocked while the wake force is on (see R8).
+     - powerup_awake bench, rows ``powerup_awake_armed`` and ``powerup_awake_no_pulse``; for slow VDD33 ramps open (``review_slow_ramp``)
    * - A3
      - The keeper stayed on until ARM fell, after QG rose, so its cascode saw up to 4.3 V while CAT fell.
      - high
@@ -136,8 +136,8 @@ The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-c
    * - A4
      - An avalanche early in a recharge is fed by the PMOS stack until the time-out, about 3 to 4 times the charge of a normal avalanche, and it lengthens the cycle, so the count saturates below 1/t_dead.
      - medium
-     - None yet. The quench bench prints the charge per avalanche.
-     - open, listed in ``signoff/pending`` (``review_recharge_hit``)
+     - The path from DETB to the end of RCH is faster (see R8); the charge is still about four times a normal one.
+     - recharge_hit bench, row ``recharge_hit_quench``; open, listed in ``signoff/pending`` (``review_recharge_hit``)
    * - A5
      - A late avalanche at a fixed 7.3 ns after a trigger misses the recharge at ss_cold and ff_hot.
      - medium
@@ -146,8 +146,8 @@ The changes above (re-arm rule, wake timer, stack sizing, keeper replica, Gray-c
    * - A6
      - When ARM rises with DETB low, QG rises before RG is back at VREC, so the recharge stack and the quench overlap for about 0.2 ns.
      - low
-     - None yet.
-     - open, listed in ``signoff/pending`` (``review_rearm_overlap``)
+     - Measured as a gap between RG back at VREC and QG rising; with RG held at VMID the gap is negative.
+     - row ``rearm_overlap``, open and listed in ``signoff/pending``
 
 Review of the first circuit
 ---------------------------
