@@ -6,12 +6,13 @@ export PDK := ihp-sg13g2
 ROOT := $(CURDIR)
 CELLS := cw_bias cw_divider cw_comparator cw_control cw_holdoff cw_quench cw_recharge cw_recharge_gate cw_inject
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cw_quench cw_divider cw_recharge
+DRAWN := cw_quench cw_divider cw_recharge cw_comparator
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 # resistor kind of each drawn block, for the marker layers that Magic leaves out
 RESISTORS_cw_divider := rhigh
+RESISTORS_cw_comparator := rppd
 CONFIG := signoff/cascode_warden.toml
 XSCHEM_HOME := $(ROOT)/build/xschem/home
 

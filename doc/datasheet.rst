@@ -3,7 +3,7 @@ cascode-warden datasheet
 
 cascode-warden quenches and recharges one wire-bonded SPAD on IHP SG13G2. The cathode (CAT) idles at the recharge rail VREC, so the SPAD sits 5 V above breakdown. An avalanche pulls CAT down, a compensated rhigh and cap_cmim divider passes one third of it to SENSE, and an npn13G2 comparator with hv NMOS cascodes trips when SENSE falls below REF. A 32 um keeper holds CAT within about 17 mV of VREC at rest through the recharge stack's own cascode, and REF comes from a second ladder that hangs from VREC through a replica of that keeper and cascode, so the threshold sits about 100 mV (cathode-referred) below the one level that both the keeper and every recharge leave. The comparator output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, an rppd-starved hold-off on cap_cmim runs, and a stacked hv PMOS recharges CAT. Every device that sees the 5 V swing is a 3.3 V sg13_hv device in a stack of two.
 
-The divider, the quench stack and the recharge stack are drawn in Magic and every bench simulates their extracted netlists (capacitance only). The comparator and the other cells are simulated from their schematics with estimated wire loads. The figures below name the run they come from.
+The comparator, the divider, the quench stack and the recharge stack are drawn in Magic and every bench simulates their extracted netlists (capacitance only). The other cells (bias, control, hold-off, recharge gate, injection) are simulated from their schematics with estimated wire loads. The figures below name the run they come from.
 
 Ports
 -----
@@ -233,7 +233,9 @@ The ss_cold count is from a single-bench run with the sequencer started at 700 n
 
 The quench cycle plot is made by ``doc/plots/make_plots.py`` from the quench bench's waveforms at tt of an earlier run and was not redrawn for this circuit.
 
-The three drawn blocks, made from their GDS by ``doc/plots/layout_png.py``:
+The four drawn blocks, made from their GDS by ``doc/plots/layout_png.py``:
+
+.. image:: plots/layout_cw_comparator.png
 
 .. image:: plots/layout_cw_divider.png
 
@@ -246,7 +248,7 @@ Figures that miss their limits stand in ``signoff/pending`` with their reasons.
 Limitations
 -----------
 
-- The comparator is not drawn yet, so its figures carry estimated wire loads rather than extracted ones.
+- The comparator alone, extracted, takes 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 with 100 mV overdrive and 60 fF on DETB (cw_comparator configuration, five corners), against the plan's 0.60 ns budget; the whole reaction time stays within its limit.
 - At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
 - The divider's compensation keeps SENSE from undershooting at every cap corner, at the cost of an overshoot of up to 1.2 V (cathode-referred) after a recharge at the slow corners. While it decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 173 mV 25 ns after the previous avalanche at ss_cold.
 - An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.

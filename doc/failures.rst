@@ -124,7 +124,7 @@ The top bench injected before REF had settled at ss_cold
    At ss_cold REF needs about 365 ns from power-up to settle within 1 mV, and the top bench started its injections at 500 ns, so its post script refused the run (REF moved 2.77 mV in the 200 ns before). The sequencer now starts at 700 ns, and the ss_cold run counts 8.
 
 The missing-bleed fault passed the DC threshold bench
-   In a DC sweep the starved collector settles at a VCE of 1.37 V at ff_cold, so the planted missing-bleed fault is aimed at the quench bench's VCE row, which reads 1.54 V at tt with it.
+   In a DC sweep the starved collector settles at a VCE of 1.37 V at ff_cold, so the planted missing-bleed fault is aimed at the quench bench's VCE row, which read 1.54 V at tt with it while the comparator was simulated from its schematic. With the comparator extracted the fault gives 1.41 V at tt and 1.51 V at ff_cold (single quench runs of the patched copy), so it is now caught at ff_cold only, and the patch takes the bleeds out of the layout as well.
 
 Self-test logic
 ---------------
@@ -143,6 +143,9 @@ Generated MOS devices broke the kit's rules with some options
 
 Resistors drawn by Magic were no devices to LVS
    Magic writes rhigh without its EXTBlock and nSD layers. layout/resistor_layers.py adds both over every resistor body after Magic has written the GDS, with gaps under the 0.31 um EXTBlock space closed between the units of an array.
+
+The drawn comparator misses its delay budget
+   The comparator alone takes 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 (100 mV overdrive, 60 fF on DETB) after extraction, and 0.61 to 0.64 ns on its schematic at tt and ss_hot, against the plan's 0.60 ns. The whole reaction time still meets its limit, and the row stands in ``signoff/pending``.
 
 Waveforms of the quench bench were read on a wrong time axis
    With a maximum time step on the tran line and ``.options interp``, ngspice 45 wrote a raw file whose time axis stopped at 310 ns and then jumped to the end, and the post script found no second avalanche. The bench now writes every time step.

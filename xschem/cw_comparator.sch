@@ -37,10 +37,6 @@ N 700 80 700 30 {}
 N 450 80 450 120 {}
 C {devices/lab_pin.sym} 410 150 0 0 {name=l4 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 450 180 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 150 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 560 180 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {emitter route} 580 140 0 0 0.2 0.2 {}
-N 560 80 560 120 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -150 0 1 {name=M2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {cascode, VCE near 0.65 V} 20 -115 0 0 0.2 0.2 {}
@@ -66,14 +62,7 @@ C {devices/lab_pin.sym} 590 -45 0 1 {name=l12 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 350 -15 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 550 -15 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 200 -90 80 -90 {}
-C {sg13g2_pr/cap_cpara.sym} 80 -60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 80 -30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {} 100 -70 0 0 0.2 0.2 {}
 N 700 -90 820 -90 {}
-C {sg13g2_pr/cap_cpara.sym} 820 -60 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {} 840 -70 0 0 0.2 0.2 {}
-T {collector route} 20 -20 0 0 0.2 0.2 {}
 N 240 -150 450 -150 {}
 N 450 -150 660 -150 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 430 -260 0 0 {name=M19 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -119,14 +108,6 @@ N 350 -490 350 -480 {}
 N 350 -480 200 -480 {}
 N 550 -490 550 -480 {}
 N 550 -480 700 -480 {}
-C {sg13g2_pr/cap_cpara.sym} 80 -420 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 80 -390 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {load route} 100 -430 0 0 0.2 0.2 {}
-N 200 -450 80 -450 {}
-C {sg13g2_pr/cap_cpara.sym} 820 -420 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 820 -390 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {load route} 840 -430 0 0 0.2 0.2 {}
-N 700 -450 820 -450 {}
 N 200 -400 260 -400 {}
 C {devices/lab_pin.sym} 260 -400 0 1 {name=l34 sig_type=std_logic lab=load_sense}
 N 700 -400 640 -400 {}
@@ -256,10 +237,6 @@ N 2560 -300 2560 -200 {}
 N 2400 -200 2560 -200 {}
 N 2560 -200 2600 -200 {}
 N 2600 -200 2660 -200 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 -140 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -110 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {DETB route in the cell} 2620 -150 0 0 0.2 0.2 {}
-N 2600 -200 2600 -170 {}
 C {devices/lab_pin.sym} 200 80 0 0 {name=l81 sig_type=std_logic lab=emitter}
 C {devices/lab_pin.sym} 80 -90 0 0 {name=l82 sig_type=std_logic lab=collector_sense}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l83 sig_type=std_logic lab=collector_ref}

@@ -76,7 +76,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | `make` | Netlists the leaf cells, compiles the sequencer for d_cosim and runs the main job: the whole front end with the sequencer counting eight injections at tt (`signoff sim signoff/cascode_warden.toml top --corner tt`). |
 | `make test` | CI: the unit tests, then `signoff run` whole on each configuration in `signoff/`: `cascode_warden.toml` (the locked rows on the whole front end) and one analog configuration for each drawn block. `.ci/run` calls it. |
 | `make sim BENCH=quench CORNER=ss_cold` | One bench at one corner, while designing. |
-| `make layout` | Draws the three laid-out blocks with their Magic scripts into `build/gds/`. |
+| `make layout` | Draws the four laid-out blocks with their Magic scripts into `build/gds/`. |
 | `make crossings` | Runs the threshold, settle and quench benches once at the crossed corners and writes `doc/crossings.rst` (outside CI). |
 | `make rearm-sweep` | Sweeps a second avalanche through the recharge and re-arm at tt and writes `doc/rearm_sweep.rst` (outside CI). |
 
@@ -89,7 +89,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | Folder | Contents |
 |---|---|
 | `xschem/` | the nine leaf cells, schematics and symbols |
-| `layout/` | Magic Tcl scripts of cw_quench, cw_divider and cw_recharge, the resistor marker step, and `rules.py`, the own LU.b and wide-metal spacing check |
+| `layout/` | Magic Tcl scripts of cw_comparator, cw_quench, cw_divider and cw_recharge, the resistor marker step, and `rules.py`, the own LU.b and wide-metal spacing check |
 | `spice/` | `cw_frontend.spice`, which wires the leaves |
 | `benches/` | ngspice decks, the SPAD bench model, the d_cosim wrapper, post scripts |
 | `rtl/`, `tb/` | `cw_selftest.sv`, its bench around a behavioural front end, the reset test |
