@@ -5,9 +5,14 @@ source [file join [file dirname [info script]] common.tcl]
 # Both devices come from the kit's generator, each with a full guard ring
 # that ties the substrate. The gate bars stay on Metal1 (no gate vias),
 # because gate vias put Metal2 closer than 0.21 um to the strip ends.
-proc device_params {fingers} {
+# Metal2 covers only the fifth of each strip where its Metal3 bar lands
+# (+ the lower end, - the upper end). Full-length Metal2 on the
+# interleaved drains and sources coupled CAT to the middle node by 31 fF,
+# which the IP load counts.
+proc device_params {fingers drain_end source_end} {
     return [list w 11 l 0.45 nf $fingers m 1 guard 1 full_metal 1 \
-        conn_gates 1 topc 1 botc 1 viagate 0 glc 1 grc 1 gtc 1 gbc 1]
+        conn_gates 1 topc 1 botc 1 viagate 0 glc 1 grc 1 gtc 1 gbc 1 \
+        viadrn ${drain_end}20 viasrc ${source_end}20]
 }
 
 # centre of strip i of a device whose ring starts at x0
@@ -20,12 +25,12 @@ snap internal
 
 # switch: 44 um in 4 fingers of 11 um, 15 mA at VDS 1 V through the stack
 box 0um 0um 0um 0um
-magic::gencell sg13g2::sg13_hv_nmos xswitch {*}[device_params 4]
+magic::gencell sg13g2::sg13_hv_nmos xswitch {*}[device_params 4 - +]
 
 # cascode: 220 um in 20 fingers, five times the switch so that the middle
 # node stays a threshold below VDD33 while CAT falls
 box 0um 0um 0um 0um
-magic::gencell sg13g2::sg13_hv_nmos xcascode {*}[device_params 20]
+magic::gencell sg13g2::sg13_hv_nmos xcascode {*}[device_params 20 + -]
 select cell xcascode
 move to 5.5um -0.46um
 select clear
