@@ -212,7 +212,7 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
      - Every leaf schematic was a grid of devices with a label on each pin.
      - medium
      - cw_comparator, cw_divider, cw_quench and cw_recharge are drawn with wires, signal from left to right, the npn arrays as instance arrays and sizing notes beside the devices.
-     - the schematics, and LVS of the three drawn blocks against theirs
+     - the schematics, and LVS of the four drawn blocks against theirs
    * - R11
      - Only ``.ci/run`` installed the Python packages.
      - low

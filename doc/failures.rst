@@ -144,6 +144,9 @@ Generated MOS devices broke the kit's rules with some options
 Resistors drawn by Magic were no devices to LVS
    Magic writes rhigh without its EXTBlock and nSD layers. layout/resistor_layers.py adds both over every resistor body after Magic has written the GDS, with gaps under the 0.31 um EXTBlock space closed between the units of an array.
 
+IP load on CAT 1 fF over its limit
+   The extracted quench stack had Metal2 along the whole length of every drain and source strip, and the interleaved strips coupled CAT to the stack's middle node by about 31 fF, so the IP load read 0.801 pF at ss_hot. Metal2 now covers only the fifth of each strip where its Metal3 bar lands, and the load bench gives 0.788 pF at ss_hot and 0.792 pF at ss_cold (single-bench runs).
+
 The drawn comparator misses its delay budget
    The comparator alone takes 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 (100 mV overdrive, 60 fF on DETB) after extraction, and 0.61 to 0.64 ns on its schematic at tt and ss_hot, against the plan's 0.60 ns. The whole reaction time still meets its limit, and the row stands in ``signoff/pending``.
 
