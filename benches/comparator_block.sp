@@ -9,6 +9,11 @@ ibias vdd33 nbias 37.5u
 xmaster nbias nbias 0 0 sg13_hv_nmos w=5u l=1u ng=5 m=1
 xcnbias nbias 0 cap_cmim w=8u l=8u m=1
 
+* Start NBIAS near its level, as the threshold bench does. From 0 V the
+* operating point of the extracted cell diverges at tt, with an HBT
+* self-heating node at NaN.
+.nodeset v(nbias)=0.95
+
 * PBIAS is not used by the cell, held at its level in cw_bias
 vpbias pbias 0 {vdd - 1.1}
 

@@ -227,7 +227,7 @@ The figures come from the clean-clone CI run of commit 90482df named in the READ
      - 3.90
      - 3.6
 
-The ss_cold count is from a single-bench run with the sequencer started at 700 ns. The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
+The ss_cold count is from a single-bench run with the sequencer started at 700 ns. The comparator alone, extracted, takes 0.49 to 0.53 ns from SENSE crossing REF to DETB at half VDD33 with 100 mV overdrive and 60 fF on DETB (cw_comparator configuration, five corners), within the 0.60 ns that the reaction budget gives it. The reaction and power figures above were taken before its restore tail was raised from 0.25 to 0.35 mA. The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
 
 .. image:: plots/quench_cycle.png
 
@@ -248,7 +248,6 @@ Figures that miss their limits stand in ``signoff/pending`` with their reasons.
 Limitations
 -----------
 
-- The comparator alone, extracted, takes 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 with 100 mV overdrive and 60 fF on DETB (cw_comparator configuration, five corners), against the plan's 0.60 ns budget; the whole reaction time stays within its limit.
 - At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
 - The divider's compensation keeps SENSE from undershooting at every cap corner, at the cost of an overshoot of up to 1.2 V (cathode-referred) after a recharge at the slow corners. While it decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 173 mV 25 ns after the previous avalanche at ss_cold.
 - An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.

@@ -384,8 +384,21 @@ foreach x [list $spine(follow_sense) $spine(emitter_left) $spine(emitter_right)]
 via via3 $spine(emitter_left) -13.59
 via via3 $spine(emitter_right) -13.59
 via via3 $spine(follow_ref) -17.59
-vwire metal4 3.7 -23.9 [expr {$y_nbias + 0.15}] 0.6
+vwire metal4 3.7 -31.1 [expr {$y_nbias + 0.15}] 0.6
 vwire metal4 53.0 -23.9 [expr {$y_nbias + 0.15}] 0.6
+
+# Second part of the restore tail (14 fingers) below the band, left of
+# the restore pair. Its ring is tied on the left only, onto the band's
+# VSS rail, because the pair leaves no room on the right.
+set oy_tail -30.0
+mos nmos xm10b 0.24 $oy_tail 1 1 14 bottom
+bus xm10b 0 [expr {$oy_tail + 0.77}] -1.42
+tie [ring_left xm10b] -1.42 [expr {$oy_tail + 0.77}]
+vwire metal2 -1.42 [expr {$oy_tail + 0.47}] -22.53 0.6
+bus xm10b 1 [expr {$oy_tail + 1.41}] 28.35
+via via3 28.35 [expr {$oy_tail + 1.41}]
+gate_tab xm10b 3.7 [expr {$oy_tail - 0.75}]
+stack 3.7 [expr {$oy_tail - 0.75}] {via1 via2 via3}
 
 # Restore stage: the pair over the restore tail, PMOS mirrors below it,
 # the output stage to the right

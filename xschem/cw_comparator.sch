@@ -159,9 +159,9 @@ C {devices/lab_pin.sym} 1900 -100 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {} 1760 -65 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1660 -100 0 0 {name=l52 sig_type=std_logic lab=follow_sense}
 C {devices/lab_pin.sym} 1940 -100 0 1 {name=l53 sig_type=std_logic lab=follow_ref}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 30 0 0 {name=M10 l=1u w=34u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 30 0 0 {name=M10 l=1u w=48u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {restore tail 0.25 mA at ss_hot} 1820 65 0 0 0.2 0.2 {}
+T {restore tail 0.35 mA at ss_hot, sets the DETB fall} 1820 65 0 0 0.2 0.2 {}
 N 1700 -70 1700 -40 {}
 N 1700 -40 1800 -40 {}
 N 1900 -70 1900 -40 {}
@@ -209,10 +209,10 @@ N 2140 -100 2140 -230 {}
 N 2140 -230 2200 -230 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -100 0 0 {name=M14 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -100 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {pull-down, 4x, 1 mA peak} 2420 -65 0 0 0.2 0.2 {}
+T {pull-down, 4x, 1.1 mA peak} 2420 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -330 0 0 {name=M16 l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -330 0 1 {name=l69 sig_type=std_logic lab=VDD33}
-T {pull-up, 4x, 1 mA peak} 2420 -295 0 0 0.2 0.2 {}
+T {pull-up, 4x, 1.4 mA at most} 2420 -295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -360 0 0 {name=l70 sig_type=std_logic lab=VDD33}
 C {devices/lab_pin.sym} 2360 -330 0 0 {name=l71 sig_type=std_logic lab=mirror_push}
 C {devices/lab_pin.sym} 2400 -70 0 0 {name=l72 sig_type=std_logic lab=VSS}
