@@ -248,6 +248,7 @@ Figures that miss their limits stand in ``signoff/pending`` with their reasons.
 Limitations
 -----------
 
+- At rest SENSE is only 25 mV above REF, which leaves the comparator's restore stage partly switched, so its pull-down conducts against the pull-up. With the 0.35 mA restore tail that meets the comparator's delay budget, this costs about 0.5 mA from VDD33 at tt and holds DETB at 3.14 V instead of 3.27 V at rest (quench bench, tt).
 - At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
 - The divider's compensation keeps SENSE from undershooting at every cap corner, at the cost of an overshoot of up to 1.2 V (cathode-referred) after a recharge at the slow corners. While it decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 173 mV 25 ns after the previous avalanche at ss_cold.
 - An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.

@@ -145,7 +145,7 @@ Resistors drawn by Magic were no devices to LVS
    Magic writes rhigh without its EXTBlock and nSD layers. layout/resistor_layers.py adds both over every resistor body after Magic has written the GDS, with gaps under the 0.31 um EXTBlock space closed between the units of an array.
 
 The drawn comparator missed its delay budget
-   The comparator alone took 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 (100 mV overdrive, 60 fF on DETB) after extraction, against the plan's 0.60 ns. Probing the extracted block bench at tt showed the loads crossing over 0.12 ns and the followers 0.13 ns after SENSE, so the restore stage took the other 0.52 ns. Its 0.25 mA tail charged the mirror nodes slowly, and the output PMOS was still on while the pull-down fought it. The restore tail is now 48 um (0.35 mA, 34 fingers in the band and 14 beside the restore pair), which gives 0.49 to 0.53 ns at the five corners (cw_comparator configuration, extracted) The pull-down now peaks at 1.13 mA at tt against 0.88 mA before. The cost is power: the quench bench's power row rises from 13.40 to 14.62 mW at tt and from 17.76 to 19.27 mW at ff_cold (single quench runs, comparator extracted), more than the 0.14 mA of static tail current at tt alone explains.
+   The comparator alone took 0.59 to 0.69 ns from SENSE crossing REF to DETB at half VDD33 (100 mV overdrive, 60 fF on DETB) after extraction, against the plan's 0.60 ns. Probing the extracted block bench at tt showed the loads crossing over 0.12 ns and the followers 0.13 ns after SENSE, so the restore stage took the other 0.52 ns. Its 0.25 mA tail charged the mirror nodes slowly, and the output PMOS was still on while the pull-down fought it. The restore tail is now 48 um (0.35 mA, 34 fingers in the band and 14 beside the restore pair), which gives 0.49 to 0.53 ns at the five corners (cw_comparator configuration, extracted). The pull-down now peaks at 1.13 mA at tt against 0.88 mA before. The cost is power. The quench bench's power row rises from 13.40 to 14.62 mW at tt and from 17.76 to 19.27 mW at ff_cold (single quench runs, comparator extracted), because VDD33 draws about 0.5 mA more at rest, where the tail itself adds only 0.14 mA. At rest SENSE is only 25 mV above REF, so the followers differ by 0.32 V, which does not switch the restore pair fully at the higher tail current. The sense half then keeps the pull-down partly on against the pull-up, and DETB rests at 3.14 V instead of 3.27 V (quench bench at tt). A 42 or 44 um tail would give about 0.58 or 0.56 ns at the slow corners (block bench, tail fingers added to the old extracted netlist) for a smaller share of this current.
 
    Smaller mirror devices were faster but moved the threshold. A 2.5 um push diode with a 10 um pull-up gave 0.41 to 0.44 ns, and a 2.5 um diode under the pull-down (with a 20 um restore pair and a 0.3 mA tail) 0.44 to 0.49 ns, but they shifted the offset at tt by +8.2 mV and +29.6 mV (threshold bench, no mismatch), because the narrower diode sits at a larger gate voltage, so the output device at half VDD33 no longer copies its current in the drawn ratio. Both were dropped.
 
