@@ -40,18 +40,33 @@ cdetb detb 0 60f
 * cold without it.
 .options rshunt=1e10
 
+* Allow 1000 iterations a sweep point. Where the draw passes the keeper's
+* largest current, CAT drops from about 1.9 V to 0.2 V in one step. After
+* the default 50 the sweep falls back to a new operating point from the
+* awake nodesets below, which failed there in some mismatch samples at tt
+* and ss_cold.
+.options itl2=1000
+
 * Start near the awake state. The keeper gate's level shifter latches and
 * the cold npns make the operating point hard to find without a hint. A
-* nodeset on a node that a cell no longer has is only a warning.
+* nodeset on a node that a cell no longer has is only a warning. Every
+* comparator node gets a hint, because a collector left at 0 V forward-biases
+* the input npns' collector junctions on the first iteration, and at ss_cold
+* most mismatch samples then lost the operating point.
 .nodeset v(kg)={0.34*vrec + 0.65} v(vmid)={0.34*vrec} v(rg_idle)={vrec} v(cat)={vrec}
 + v(xrechargegate.rch1)={vdd} v(xrechargegate.rch2)=0 v(xrechargegate.rch3)={vdd} v(xrechargegate.rch4)=0
 + v(xrechargegate.ken1)=0 v(xrechargegate.ken2)={vdd} v(xrechargegate.ken3)=0 v(xrechargegate.ken4)={vdd}
 + v(xrechargegate.kgon)={vdd} v(xrechargegate.kgbon)=0 v(xrechargegate.ryon)=0 v(xrechargegate.rybon)={vdd}
 + v(xrechargegate.ry)={vrec} v(xrechargegate.ryb)={0.34*vrec} v(xrechargegate.kgb)={vrec}
 + v(xrechargegate.vdd33_up)={vdd} v(xrechargegate.presence)={0.34*vrec + 0.65} v(xrechargegate.force_off)={vrec}
-+ v(nbias)=0.95 v(sense)={vrec/3} v(ref)={0.31*vrec} v(vcb)={0.52*vrec}
-+ v(xcomparator.vcb_internal)={0.52*vrec} v(xcomparator.emitter)=0.8
-+ v(xcomparator.load_sense)={vdd-0.6} v(xcomparator.load_ref)={vdd-0.3}
++ v(nbias)=0.95 v(sense)={vrec/3} v(ref)={0.323*vrec} v(vcb)={0.54*vrec}
++ v(xcomparator.vcb_internal)={0.54*vrec} v(xcomparator.emitter)={vrec/3 - 0.75}
++ v(xcomparator.collector_sense)={0.54*vrec - 1.1} v(xcomparator.collector_ref)={0.54*vrec - 1.1}
++ v(xcomparator.load_sense)={vdd-0.5} v(xcomparator.load_ref)={vdd-0.22}
++ v(xcomparator.follow_sense)={vdd-1.3} v(xcomparator.follow_ref)={vdd-1.05}
++ v(xcomparator.follow_collector)={vdd-0.27} v(xcomparator.restore_tail)={vdd - 2.2}
++ v(xcomparator.mirror_pull)={vdd-0.9} v(xcomparator.mirror_push)={vdd-1.9}
++ v(xcomparator.pull_gate)=0.75 v(detb)={vdd}
 
 .control
 set num_threads=1
