@@ -20,7 +20,7 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit bd6fcc7, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows marked "earlier run" were not read again from this run. Rows that miss stand in `signoff/pending`.
+The figures come from the clean-clone `.ci/run` of commit bd6fcc7, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
 
 That run took 4070 s and ended with SIGNOFF FAIL on two items that were not listed: the settle bench refused its ff_cold and ff_hot runs because REF still moved 1.02 and 1.08 mV before the recharge, and the planted guard-ring fault no longer applied to the changed quench layout. After it, the fault patch was made again (it applies, and the own rule script finds 2 latch-up violations in its GDS), the settle rows were listed in `signoff/pending`, and the distance row that the run met was taken off the list. `.ci/run` was not run again on that commit. The earlier clean-clone run of commit cac71e3, with the comparator on its schematic, passed in 2469 s.
 
@@ -37,25 +37,25 @@ That run took 4070 s and ended with SIGNOFF FAIL on two items that were not list
 | Threshold distance, avalanches 25 ns apart | quench | 85.0 mV (ff_hot) to 128 mV (ss_cold) | 70 to 130 mV | met |
 | QG sets per regular avalanche | quench | 1 | exactly 1 | met |
 | Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
-| Power-up to ready (REF within 1 mV) | quench | 365 ns (ss_cold), 273 ns at tt | printed | |
+| Power-up to ready (REF within 1 mV) | quench | 367 ns (ss_cold), 272 ns at tt | printed | |
 | Threshold offset, mean and 3 sigma of 40 samples | threshold | -22.1 mV (ff_cold) to +22.8 mV (ss_hot) over the runs that converged; 14 of 200 runs found no operating point | 30 mV | open |
 | npn VCE with the sense npn cut off | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
 | Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
-| Sleep current into VDD33 and VDD12, ff_hot | wake | 1.18 uA | 5 uA | met |
+| Sleep current into VDD33 and VDD12, ff_hot | wake | 1.20 uA | 5 uA | met |
 | npn VCE in sleep and wake-up | wake | 1.39 V (ss_cold) | 1.5 V | met |
 | VREC current in sleep | wake | 327 uA (ff_hot), 206 uA at tt | printed | |
 | PULSE without an avalanche | wake | 0 | 0 | met |
-| Injections counted by the whole circuit | top | 8 at tt, ss_hot, ff_hot and ff_cold; 8 at ss_cold in a single-bench run with the start at 700 ns | 8 | met |
+| Injections counted by the whole circuit | top | 8 at every corner | 8 | met |
 | SENSE below its final value after a recharge | settle | no value at ff_cold and ff_hot (REF unsettled) | 10 mV | open |
-| SENSE above its final value after a recharge | settle | 1218 mV (ss_cold) | 300 mV | open |
-| IP load on CAT at rest | load | 0.792 pF (ss_cold), 0.788 pF at ss_hot, single-bench runs of commit a7bb636 | 0.8 pF | met |
+| SENSE above its final value after a recharge | settle | 764 mV (ss_cold); no value at ff_cold and ff_hot (REF unsettled) | 300 mV | open |
+| IP load on CAT at rest | load | 0.793 pF (ss_hot), 0.769 pF at tt | 0.8 pF | met |
 | Keeper drop at the sense ladder's current | load | 16.6 mV (ff_hot) | 30 mV | met |
 | Hold-off, slowest corner | holdoff | 5.03 ns (ss_hot), 4.15 ns at tt | 6.0 ns | met |
 | RCH time-out, fastest corner | holdoff | 2.63 ns (ff_cold) | 2.5 ns or more | met |
 | Armed, no PULSE, after a power-up with PD low | powerup_awake | armed, 0 PULSEs at every corner | | met |
 | Largest hv device voltage while counting | quench | 3.91 V (ff_hot), 3.64 V at tt | 3.6 V | open |
 | Largest hv device voltage over sleep and wake-up | wake | 4.04 V (ff_cold) | 3.6 V | open |
-| Largest hv device voltage over power-up, both orders | powerup | 4.03 V (ff_cold) | 3.6 V | open |
+| Largest hv device voltage over power-up, both orders | powerup | 4.03 V (ff_cold), 3.92 V at tt | 3.6 V | open |
 | npn VCE over power-up, both orders | powerup | 1.37 V (ss_cold) | 1.5 V | met |
 | Timing jitter, estimate from .noise (stretch) | jitter | 0.29 ps (ss_hot) | 30 ps | met |
 | Reaction, stretch | quench | 0.70 ns (ss_hot) | 0.8 ns | met |
@@ -66,7 +66,7 @@ That run took 4070 s and ended with SIGNOFF FAIL on two items that were not list
 | LU.b and wide-metal spacing, own script, four drawn blocks | rules | 0 and 0 | 0 | met |
 | Model dead time against the transistors | model | not built | 10% | open |
 
-The remaining rows (VREC minus CAT, QG sets, sleep currents, top count, hold-off, power-up VCE and the block rows of the divider, quench and recharge stacks) were met in this run; their figures above are from earlier runs. `make crossings` ran the threshold, settle and quench benches at six crossed corners; `doc/crossings.rst` lists every result, failures too.
+`make crossings` ran the threshold, settle and quench benches at six crossed corners; `doc/crossings.rst` lists every result, failures too.
 
 ## Commands
 
