@@ -120,6 +120,9 @@ Threshold sweeps lost their operating point after the merge
 Threshold sweeps failed with the extracted comparator
    With cw_comparator simulated from its layout, 28 of 40 ss_cold mismatch samples of the threshold bench gave no value (single-bench run of branch converge). Twelve found no operating point at the first point, and sixteen lost it where the draw passes the keeper's largest current and CAT drops from about 1.9 V to 0.2 V in one step. The nodesets left the comparator's collectors, followers and restore stage at 0 V, which forward-biases the input npns' collector junctions on the first iteration, and gmin stepping, source stepping and the transient operating point then failed on the npns in the cold. A sweep point that fails restarts from the same nodesets. Every comparator node now has a nodeset, the hints for REF and VCB match the present ladder, and a sweep point may take 1000 iterations (``itl2``), so the drop resolves without a restart. The samples that converged before give the same offset to within 1 uV, and all 41 ss_cold samples gave a value (single-bench run of branch converge). KLU, a finer or ramped transient operating point (``optran``) and more gmin or source steps did not cure the failing samples.
 
+The settle bench recharged before REF had settled at the fast corners
+   In the clean-clone CI run of commit bd6fcc7, which is the first with the comparator extracted, REF still moved 1.02 mV (ff_cold) and 1.08 mV (ff_hot) in the 200 ns before the settle bench's recharge at 600 ns, and its post script refused both runs. The cause was not traced further. The fix still to be made is a later recharge, and the rows stand in ``signoff/pending``.
+
 Threshold 112 mV below the rest level at 5 V
    The REF ladder's 34.4 um head unit set REF at 0.32585 of the ladder top against the sense ratio of 0.33333, so the threshold sat 2.245% of CAT below the rest level, and the offset of 40 samples reached -32.7 mV at ff_cold and -33.8 mV at ff_hot (clean-clone CI). A 31.7 um head unit centres it at 5.0 V: 0.0 mV mean at tt, and -6.5 mV (ff_cold) to +6.5 mV (ss_hot) on the nominal samples.
 
