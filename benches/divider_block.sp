@@ -6,10 +6,13 @@ vvmid vmid_src 0 {0.34*vrec}
 rvmid vmid_src vmid 1k
 cvmid vmid 0 20p
 
-* divider loaded as the comparator loads it: 16 npn bases of about 5 fF
-* each on SENSE and REF, cascode gates on VCB
+* divider loaded as the comparator loads it, cascode gates on VCB
+* The extracted comparator takes about 107 fF (ff_hot) to 134 fF (ss_cold)
+* into its SENSE pin over a recharge, 46 fF of it its own wiring, where 16
+* npn bases alone give 80 fF. SENSE gets 110 fF; REF keeps the bases'
+* 80 fF, since its load was not measured.
 xdivider cat vrec 0 vmid sense ref vcb cw_divider
-csense sense 0 80f
+csense sense 0 110f
 cref ref 0 80f
 cvcb vcb 0 200f
 

@@ -32,6 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 760n 0 50p
-wrdata settle.txt v(cat) v(sense) v(ref) v(rch)
+wrdata settle.txt v(cat) v(sense) v(ref) v(rch) v(qg)
 .endc
 .end

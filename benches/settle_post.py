@@ -12,20 +12,24 @@ from measure import MeasureError  # noqa: E402
 def figures(waves):
     """SENSE below and above its final value after the recharge, referred to the cathode."""
     time, cat, sense = waves["time"], waves["v(cat)"], waves["v(sense)"]
-    rch = waves["v(rch)"]
-    started = measure.crossing(time, rch, measure.maximum(time, rch) / 2, "rise")
-    released = measure.crossing(time, rch, measure.maximum(time, rch) / 2, "fall", after=started)
+    rch, qg = waves["v(rch)"], waves["v(qg)"]
+    # the release starts where QG leaves 95% of its high level
+    released = measure.crossing(time, qg, 0.95 * measure.maximum(time, qg), "fall")
+    rch_half = measure.maximum(time, rch) / 2
+    started = measure.crossing(time, rch, rch_half, "rise", after=released)
+    ended = measure.crossing(time, rch, rch_half, "fall", after=started)
 
-    # REF must have settled before the recharge starts
-    measure.require_settled(time, waves["v(ref)"], started, "the recharge")
+    # REF must have settled before the quench releases; the QG edge itself
+    # kicks REF through the cathode before RCH rises
+    measure.require_settled(time, waves["v(ref)"], released, "the quench release")
     final_cat, final_sense = cat[-1], sense[-1]
     if final_cat < 1.0:
         raise MeasureError(f"CAT ends at {final_cat:.3g} V, not recharged")
     ratio = final_sense / final_cat
     if not 0.1 < ratio < 0.9:
         raise MeasureError(f"divider ratio {ratio:.3g} is not plausible")
-    lowest = measure.minimum(time, sense, start=released)
-    highest = measure.maximum(time, sense, start=released)
+    lowest = measure.minimum(time, sense, start=ended)
+    highest = measure.maximum(time, sense, start=ended)
     return {
         "undershoot_mv": (final_sense - lowest) / ratio * 1e3,
         "overshoot_mv": (highest - final_sense) / ratio * 1e3,

@@ -18,14 +18,16 @@ rken ken_source ken 200
 xrechargegate vrec vdd33 0 rch ken rg_idle kg vmid cw_recharge_gate
 xrecharge cat vrec 0 vrec kg vmid cw_recharge
 
-* Draw current from CAT. The sweep level runs from 0 to 1 V and maps onto
-* 0 to 5 mA in equal ratios above 1 uA, so one sweep resolves the trip
-* whatever the keeper's output resistance. The tanh limit stops the sink at
-* 0 V, so the largest draw holds CAT near 0 V with the sense npn cut off.
-.param draw_max=5m draw_knee=1u
-.param draw_exponent={ln(1 + draw_max/draw_knee)}
-vdraw_level draw 0 0
-bdraw cat 0 i = {draw_knee} * (exp({draw_exponent} * v(draw)) - 1) * tanh(max(v(cat), 0) / 0.05)
+* Force CAT along a ramp below VREC. The first sweep point leaves CAT free
+* at the level that the keeper holds, and from the second on a 1000 S
+* conductance holds CAT at VREC less the ramp's depth. The steps run 5 mV
+* apart for the first 50 mV, 0.5 mV apart from 50 to 190 mV below VREC,
+* where the trip of any offset up to 40 mV lies with the keeper's drop of
+* up to 30 mV, and 50 mV apart down to 0 V. A forced cathode has no step
+* where the keeper runs out of current, which a current draw had.
+vlevel level 0 0
+bforce cat 0 i = pwl(v(level), 0, 0, 1, 1000)
++ * (v(cat) - max(v(vrec) - pwl(v(level), 1, 0, 11, 0.05, 291, 0.19, 391, 5.69), 0))
 
 * sense path
 xbias vdd33 0 pd33 pd33b nbias pbias cw_bias
@@ -40,12 +42,11 @@ cdetb detb 0 60f
 * cold without it.
 .options rshunt=1e10
 
-* Allow 1000 iterations a sweep point. Where the draw passes the keeper's
-* largest current, CAT drops from about 1.9 V to 0.2 V in one step. After
-* the default 50 the sweep falls back to a new operating point from the
-* awake nodesets below, which failed there in some mismatch samples at tt
-* and ss_cold.
-.options itl2=1000
+* Raise gmin to 10 pS. With the default 1 pS some ss_cold mismatch samples
+* lost the rest operating point in gmin stepping, with a singular matrix at
+* a dummy npn's inner base and then NaN. At 10 pS the offset of a sample
+* that converged either way moved by 0.0005 mV.
+.options gmin=1e-11
 
 * Start near the awake state. The keeper gate's level shifter latches and
 * the cold npns make the operating point hard to find without a hint. A
@@ -74,20 +75,20 @@ save v(cat) v(detb) v(vdd33)
 + v(xcomparator.collector_sense) v(xcomparator.collector_ref) v(xcomparator.emitter)
 + v(xcomparator.follow_sense) v(xcomparator.follow_ref) v(xcomparator.follow_collector)
 
-* Sweep the draw in 1000 steps, about 0.9% of the draw each. Mismatch
-* models make every point slow, and 8000 steps moved the offset by only
-* 0.01 mV. A DC sweep has no settling, so REF is at its final value at
-* every point.
-dc vdraw_level 0 1 1m
-let half = v(vdd33)[0] / 2
+* Ramp from rest to 0 V in one sweep, as the first analysis. Later
+* analyses in the same run found their first point afresh but came out of
+* some mismatch samples far from a solution (SENSE 350 mV low at rest), and
+* the points after it took several steps to return.
+dc vlevel 0 391 1
 let cat_rest = v(cat)[0]
+let half = v(vdd33)[0] / 2
 let cat_low_v = vecmin(v(cat))
 if v(detb)[0] lt half
   echo "threshold: DETB is already low at rest"
   quit 1
 end
 
-* largest npn collector-emitter voltage over the whole sweep
+* largest npn collector-emitter voltage over the whole ramp
 let vce_sense = v(xcomparator.collector_sense) - v(xcomparator.emitter)
 let vce_ref = v(xcomparator.collector_ref) - v(xcomparator.emitter)
 let vce_follow_sense = v(xcomparator.follow_collector) - v(xcomparator.follow_sense)
@@ -103,8 +104,8 @@ if vecmax(vce_follow_ref) gt vce_max_v
   let vce_max_v = vecmax(vce_follow_ref)
 end
 
-* Find the first point below half rail. DETB falls monotonically with the
-* draw, so the points above half rail are exactly the leading ones.
+* Find the first point below half rail. DETB falls monotonically with CAT,
+* so the points above half rail are exactly the leading ones.
 let above = v(detb) gt half
 let trip_index = floor(mean(above) * length(above) + 0.5)
 if trip_index ge length(above)
@@ -113,7 +114,15 @@ if trip_index ge length(above)
 end
 let later = above[trip_index, length(above) - 1]
 if vecmax(later) gt 0
-  echo "threshold: DETB does not fall monotonically with the draw"
+  echo "threshold: DETB does not fall monotonically with CAT"
+  quit 1
+end
+if trip_index le 11
+  echo "threshold: the trip lies above the fine part of the ramp"
+  quit 1
+end
+if trip_index gt 291
+  echo "threshold: the trip lies below the fine part of the ramp"
   quit 1
 end
 
@@ -123,17 +132,11 @@ let detb_before = v(detb)[trip_index - 1]
 let detb_after = v(detb)[trip_index]
 let cat_before = v(cat)[trip_index - 1]
 let cat_after = v(cat)[trip_index]
-let cat_step_mv = (cat_before - cat_after) * 1000
 let cat_trip = cat_before + (cat_after - cat_before) * (detb_before - half) / (detb_before - detb_after)
 let offset_mv = (cat_trip - (cat_rest - 0.1)) * 1000
-if cat_step_mv gt 2
-  echo "threshold: CAT moved more than 2 mV in one step at the trip"
-  quit 1
-end
 
 print cat_rest
 print cat_low_v
-print cat_step_mv
 print offset_mv
 print vce_max_v
 .endc

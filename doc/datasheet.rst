@@ -109,7 +109,7 @@ Bring VDD33 up before VREC, and take VREC down before VDD33. The front end also 
 Results
 -------
 
-The figures come from the clean-clone CI run of commit 90482df named in the README, with cw_divider, cw_quench and cw_recharge extracted from their layouts and the other cells from their schematics. The threshold offsets are from a single-bench run after the REF head unit was shortened.
+The figures come from the earlier clean-clone CI run of commit 90482df (the README's table gives those of the latest run), with cw_divider, cw_quench and cw_recharge extracted from their layouts and the other cells from their schematics. The threshold offsets are from a single-bench run after the REF head unit was shortened.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,6 @@ Limitations
 
 - At rest SENSE is only 25 mV above REF, which leaves the comparator's restore stage partly switched, so its pull-down conducts against the pull-up. With the 0.35 mA restore tail that meets the comparator's delay budget, this costs about 0.5 mA from VDD33 at tt and holds DETB at 3.14 V instead of 3.27 V at rest (quench bench, tt).
 - At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
-- The divider's compensation keeps SENSE from undershooting at every cap corner, at the cost of an overshoot of up to 1.2 V (cathode-referred) after a recharge at the slow corners. While it decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 173 mV 25 ns after the previous avalanche at ss_cold.
+- After a recharge SENSE overshoots by up to 0.76 V (cathode-referred) at the slow corners, and at the fast corners it undershoots by about 50 mV a few nanoseconds later, because the extracted comparator loads SENSE with about 110 fF where the divider was compensated for 80 fF (settle bench, clean-clone CI of commit e2861f3). While the overshoot decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 128 mV 25 ns after the previous avalanche at ss_cold (quench bench, same run).
 - An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.
 - The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.

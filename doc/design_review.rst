@@ -28,8 +28,8 @@ First review
    * - D3
      - rhigh body capacitance does not follow the cap_cmim corners, so at ff_hot the divider's high-frequency ratio falls below its DC ratio and SENSE settles from below after a recharge, which re-triggers.
      - high
-     - No uncompensated inner node in the sense ladder, and the compensation is biased high so SENSE settles from above at every corner.
-     - settle bench, rows ``settle_below`` and ``settle_above``; top bench count of exactly 8
+     - No uncompensated inner node in the sense ladder, and the compensation is biased high so SENSE settles from above at the slow and typical corners. At ff_hot and ff_cold it still undershoots by about 50 mV, because the extracted comparator loads SENSE with about 110 fF against the 80 fF that the compensation assumed (open, ``signoff/pending``).
+     - settle bench, rows ``settle_below`` and ``settle_above``; cw_divider row ``block_undershoot`` with 110 fF on SENSE; top bench count of exactly 8
    * - D4
      - An ungated QG pull-up stays on through the hold-off because DETB stays low, so it fights break-before-make and QG rests mid-rail.
      - high
@@ -191,7 +191,7 @@ The first circuit was reviewed by reading its netlists and the waveforms of a cl
    * - R6
      - The REF ladder settles in about 0.3 us, and the settle bench recharged at 50 ns on an unsettled REF, which was the whole cause of the open settle row.
      - medium
-     - The quench bench fires its first avalanche after more than 1 us, the top bench starts at 500 ns and the settle bench recharges at 600 ns. Each post script fails unless REF moved 1 mV or less in the 200 ns before. The threshold bench is a DC sweep, settled by construction. The quench bench prints the power-up-to-ready time.
+     - The quench bench fires its first avalanche after more than 1 us, the top bench starts its injections at 700 ns and the settle bench releases the quench at 600 ns. Each post script fails unless REF moved 1 mV or less in the 200 ns before that first event. The threshold bench is a DC sweep, settled by construction. The quench bench prints the power-up-to-ready time.
      - tests ``test_unsettled_ref_fails`` of the quench, settle and top post scripts; figure ``quench.ready_ns``
    * - R7
      - Logic overshoot put 4.19 V on hv devices while counting and in sleep, and VREC before VDD33 put 5.33 V on the quench cascode.

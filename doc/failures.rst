@@ -120,8 +120,20 @@ Threshold sweeps lost their operating point after the merge
 Threshold sweeps failed with the extracted comparator
    With cw_comparator simulated from its layout, 28 of 40 ss_cold mismatch samples of the threshold bench gave no value (single-bench run of branch converge). Twelve found no operating point at the first point, and sixteen lost it where the draw passes the keeper's largest current and CAT drops from about 1.9 V to 0.2 V in one step. The nodesets left the comparator's collectors, followers and restore stage at 0 V, which forward-biases the input npns' collector junctions on the first iteration, and gmin stepping, source stepping and the transient operating point then failed on the npns in the cold. A sweep point that fails restarts from the same nodesets. Every comparator node now has a nodeset, the hints for REF and VCB match the present ladder, and a sweep point may take 1000 iterations (``itl2``), so the drop resolves without a restart. The samples that converged before give the same offset to within 1 uV, and all 41 ss_cold samples gave a value (single-bench run of branch converge). KLU, a finer or ramped transient operating point (``optran``) and more gmin or source steps did not cure the failing samples.
 
+Threshold sweeps lost their operating point where CAT collapsed
+   In the clean-clone CI run of commit bd6fcc7, 14 of 200 threshold runs gave no value (6 at tt, 6 at ff_hot, 2 at ss_hot), most of them past the trip, where the current draw passes the keeper's largest current and CAT falls from about 1.9 V to near 0 V in one step. With 1000 iterations a point each run took about 70 s of CPU. The bench now forces CAT along a ramp from its rest level to 0 V instead of drawing current, so no step is left where the keeper runs out.
+
+   A first version found the rest level with an operating point and then ran three DC analyses (3 mV steps to find the trip, 0.1 mV steps through it, 50 mV steps to 0 V). Every DC analysis after the first in a run finds its first point afresh, and in some mismatch samples that point was far from a solution (SENSE 353 mV low at rest at ss_cold), with the next few points returning only step by step. Five of 40 ss_cold samples were refused by the monotonic checks, and one gave an offset 6.4 mV off. The ramp is now one sweep and the run's first analysis: its first point leaves CAT free at the keeper's level, and from the second on CAT follows VREC less the ramp's depth, with 0.5 mV steps from 50 to 190 mV below VREC. gmin is 10 pS, which brought back one ss_cold sample that had lost the rest point in gmin stepping. In the five-corner run of 200 samples, 199 gave a value, and the offset is within its limit at every corner (mean and 3 sigma from -22.3 mV at ff_cold to +23.1 mV at ss_hot, comparator and divider extracted). ff_hot sample 2 still finds no operating point (singular matrix at the inner nodes of dummy npns, then NaN), so the row stays in ``signoff/pending``. Against the draw bench of the bd6fcc7 run the offsets moved by 0.015 mV or less at tt, ss_hot, ff_hot and ff_cold, and by up to 0.15 mV at ss_cold, except ss_cold sample 4, which read 3.6 mV there and reads 10.0 mV on the forced ramp, where SENSE, REF and DETB follow CAT smoothly from the rest point on. That rest point, like those of 7 other runs (6 at ss_cold, and the failing ff_hot sample), came only from ngspice's transient fallback, and the draw bench's points were not kept, so which of the two values is right was not traced. A run takes about 14 s of CPU. The ramp also reaches 0 V at ff_cold, where the 5 mA draw had left CAT at 3.6 V against the 32 um keeper, so vce_cutoff is now taken with the sense npn cut off at every corner.
+
 The settle bench recharged before REF had settled at the fast corners
-   In the clean-clone CI run of commit bd6fcc7, which is the first with the comparator extracted, REF still moved 1.02 mV (ff_cold) and 1.08 mV (ff_hot) in the 200 ns before the settle bench's recharge at 600 ns, and its post script refused both runs. The cause was not traced further. The fix still to be made is a later recharge, and the rows stand in ``signoff/pending``.
+   In the clean-clone CI run of commit bd6fcc7, which is the first with the comparator extracted, REF still moved 1.02 mV (ff_cold) and 1.08 mV (ff_hot) in the 200 ns before the settle bench's recharge at 600 ns, and its post script refused both runs. A recharge at 1000 ns gave the same 1.08 mV at ff_hot (single settle run), and REF had moved by 0.009 mV between 400 and 600 ns there: REF had settled, and the post script measured its own cycle. It took REF's value at the RCH rise, 0.5 ns after QG had started to fall, and the QG edge kicks CAT and with it REF by about 1 mV within that time. The post script now judges REF over the 200 ns before QG leaves 95% of its high level, and the recharge stays at 600 ns. Its two ff runs then measure SENSE 48.8 mV (ff_hot) and 51.4 mV (ff_cold) below its final value, cathode-referred, about 10 ns after the recharge, against the specification's 10 mV (single settle runs, comparator and divider extracted); settle_below stands in ``signoff/pending`` with those figures.
+
+SENSE undershoots after a recharge at the fast corners
+   The divider's compensation was set against the 80 fF that the divider block bench puts on SENSE for the comparator's npn bases. The extracted comparator takes about 107 fF at ff_hot and 112 to 134 fF at ss_cold (the charge into its SENSE pin over the recharge divided by the SENSE swing, settle bench with a current monitor on the pin). Of this, 46 fF is the comparator's own wiring, and 20 fF of that couples to REF. At cap bcs the extra load leaves the slow mode of the sense ladder, about 12 ns, below the DC ratio. SENSE is 88 mV above its final value just after RCH ends and 48.8 mV (ff_hot) and 51.4 mV (ff_cold) below it a few nanoseconds later (6 ns at ff_hot), cathode-referred, while CAT is already within 2.4 mV of its final value. REF is then still about 9 mV above its own final value, so SENSE clears it by only 5.6 mV and DETB dips to 2.83 V (ff_hot). The divider alone with 107 fF in place of 80 fF on SENSE undershoots by 63.5 mV at ff_hot (development bench of the divider after a 150 Ohm cathode step), so the REF kick, the keeper handover and the QG edge are not the cause.
+
+   A 13.2 um C2 in place of 12.3 um cures the undershoot: 0.5 mV (ff_hot), 1.7 mV (ff_cold) and 0 mV at tt, ss_cold and ss_hot, while the overshoot is 145 mV (ff_hot), 157 mV (ff_cold), 495 mV (tt), 791 mV (ss_cold) and 790 mV (ss_hot) (single settle runs, comparator and divider extracted). It costs about 4 fF of IP load (0.797 pF at ss_hot, 0.796 pF at ss_cold, single load runs), and the extracted divider still passes its own configuration. The change raises the slow mode at every corner, though. 14 ns after the recharge at ss_cold SENSE stands 335 mV instead of 268 mV above its final value, and the quench bench's threshold distance for avalanches 25 ns apart rises from 116.4 mV to 133.1 mV at ss_hot, over its 130 mV limit (single quench runs). The change was therefore not kept. A larger C1 gives less for each femtofarad of IP load, and moving area from C2 to C1 brings the undershoot back. Every cmim change moves the fast and the slow corners together, because cap_cmim spreads by 10% while the rhigh body capacitance and the comparator do not.
+
+   The divider block bench could not see this failure, because it loaded SENSE with 80 fF. It now loads SENSE with 110 fF, and the extracted divider alone undershoots by 73.5 mV (ff_hot) and 74.1 mV (ff_cold) after its cathode step (signoff run of cw_divider), so its row block_undershoot stands in ``signoff/pending`` with settle_below. The cures that are left, cmim on both sides of SENSE (about 1.8 pF more, beyond the IP load) or a lower-resistance sense ladder (more ladder current and keeper drop), were not simulated.
 
 Threshold 112 mV below the rest level at 5 V
    The REF ladder's 34.4 um head unit set REF at 0.32585 of the ladder top against the sense ratio of 0.33333, so the threshold sat 2.245% of CAT below the rest level, and the offset of 40 samples reached -32.7 mV at ff_cold and -33.8 mV at ff_hot (clean-clone CI). A 31.7 um head unit centres it at 5.0 V: 0.0 mV mean at tt, and -6.5 mV (ff_cold) to +6.5 mV (ss_hot) on the nominal samples.

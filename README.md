@@ -20,9 +20,9 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit bd6fcc7, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
+The figures come from the clean-clone `.ci/run` of commit e2861f3, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
 
-That run took 4070 s and ended with SIGNOFF FAIL on two items that were not listed: the settle bench refused its ff_cold and ff_hot runs because REF still moved 1.02 and 1.08 mV before the recharge, and the planted guard-ring fault no longer applied to the changed quench layout. After it, the fault patch was made again (it applies, and the own rule script finds 2 latch-up violations in its GDS), the settle rows were listed in `signoff/pending`, and the distance row that the run met was taken off the list. `.ci/run` was not run again on that commit. The earlier clean-clone run of commit cac71e3, with the comparator on its schematic, passed in 2469 s.
+That run took 4136 s and ended with SIGNOFF OPEN for the whole front end, cw_divider and cw_recharge, and SIGNOFF PASS for cw_comparator and cw_quench, so every item that failed is listed. The three planted faults (two in the front end and its layout, one in the logic) were caught. After it, only the pending reasons and the documents were brought up to date with its figures.
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -38,35 +38,35 @@ That run took 4070 s and ended with SIGNOFF FAIL on two items that were not list
 | QG sets per regular avalanche | quench | 1 | exactly 1 | met |
 | Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
 | Power-up to ready (REF within 1 mV) | quench | 367 ns (ss_cold), 272 ns at tt | printed | |
-| Threshold offset, mean and 3 sigma of 40 samples | threshold | -22.1 mV (ff_cold) to +22.8 mV (ss_hot) over the runs that converged; 14 of 200 runs found no operating point | 30 mV | open |
-| npn VCE with the sense npn cut off | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
+| Threshold offset, mean and 3 sigma of 40 samples | threshold | -22.3 mV (ff_cold) to +23.1 mV (ss_hot) over 199 runs; ff_hot sample 2 found no operating point | 30 mV | open |
+| npn VCE over a cathode ramp to 0 V | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
 | Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
 | Sleep current into VDD33 and VDD12, ff_hot | wake | 1.20 uA | 5 uA | met |
 | npn VCE in sleep and wake-up | wake | 1.39 V (ss_cold) | 1.5 V | met |
 | VREC current in sleep | wake | 327 uA (ff_hot), 206 uA at tt | printed | |
 | PULSE without an avalanche | wake | 0 | 0 | met |
 | Injections counted by the whole circuit | top | 8 at every corner | 8 | met |
-| SENSE below its final value after a recharge | settle | no value at ff_cold and ff_hot (REF unsettled) | 10 mV | open |
-| SENSE above its final value after a recharge | settle | 764 mV (ss_cold); no value at ff_cold and ff_hot (REF unsettled) | 300 mV | open |
+| SENSE below its final value after a recharge | settle | 51.4 mV (ff_cold), 48.8 mV (ff_hot), 0 at the other corners | 10 mV | open |
+| SENSE above its final value after a recharge | settle | 764 mV (ss_cold), 88 mV at ff_hot | 300 mV | open |
 | IP load on CAT at rest | load | 0.793 pF (ss_hot), 0.769 pF at tt | 0.8 pF | met |
 | Keeper drop at the sense ladder's current | load | 16.6 mV (ff_hot) | 30 mV | met |
 | Hold-off, slowest corner | holdoff | 5.03 ns (ss_hot), 4.15 ns at tt | 6.0 ns | met |
 | RCH time-out, fastest corner | holdoff | 2.63 ns (ff_cold) | 2.5 ns or more | met |
 | Armed, no PULSE, after a power-up with PD low | powerup_awake | armed, 0 PULSEs at every corner | | met |
 | Largest hv device voltage while counting | quench | 3.91 V (ff_hot), 3.64 V at tt | 3.6 V | open |
-| Largest hv device voltage over sleep and wake-up | wake | 4.04 V (ff_cold) | 3.6 V | open |
+| Largest hv device voltage over sleep and wake-up | wake | 4.04 V (ff_cold), 3.78 V at tt | 3.6 V | open |
 | Largest hv device voltage over power-up, both orders | powerup | 4.03 V (ff_cold), 3.92 V at tt | 3.6 V | open |
 | npn VCE over power-up, both orders | powerup | 1.37 V (ss_cold) | 1.5 V | met |
 | Timing jitter, estimate from .noise (stretch) | jitter | 0.29 ps (ss_hot) | 30 ps | met |
 | Reaction, stretch | quench | 0.70 ns (ss_hot) | 0.8 ns | met |
 | CAT fall through the drawn quench stack alone, 1.7 pF | cw_quench | 0.54 ns (ss_hot) | 1.25 ns | met, extracted |
-| SENSE undershoot after a cathode step, drawn divider alone | cw_divider | 2.5 mV (ss_cold) | 10 mV | met, extracted |
+| SENSE undershoot after a cathode step, drawn divider alone, 110 fF on SENSE | cw_divider | 74.1 mV (ff_cold), 2.1 mV at ss_cold | 10 mV | open, extracted |
 | CAT rise through the drawn recharge stack alone, 1.7 pF | cw_recharge | 1.26 ns (ss_hot) | 1.15 ns | open, extracted |
 | SENSE to DETB through the drawn comparator alone, 100 mV overdrive | cw_comparator | 0.53 ns (ss_cold) | 0.60 ns | met, extracted |
 | LU.b and wide-metal spacing, own script, four drawn blocks | rules | 0 and 0 | 0 | met |
 | Model dead time against the transistors | model | not built | 10% | open |
 
-`make crossings` ran the threshold, settle and quench benches at six crossed corners; `doc/crossings.rst` lists every result, failures too.
+`make crossings` ran the threshold, settle and quench benches at six crossed corners on commit c259097, on the schematic; `doc/crossings.rst` lists every result, failures too.
 
 ## Commands
 
@@ -83,7 +83,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
-`.ci/run` on a clean clone of commit bd6fcc7 ran for 4070 s on this 8-core machine and ended SIGNOFF FAIL (see Results), well above the 30-minute aim; the 200 threshold runs with the extracted comparator take about 70 s of CPU each.
+`.ci/run` on a clean clone of commit e2861f3 ran for 4136 s on this 8-core machine and ended SIGNOFF OPEN, more than twice the 30-minute aim. The whole front end's rows took 2908 s and its three planted faults 1156 s. The 200 threshold runs took about 14 s of CPU each in a single-bench run of the same bench (about 70 s with the earlier current-draw sweep); the time of each other bench was not broken out.
 
 ## Files
 
