@@ -22,6 +22,8 @@ all: main
 
 include mk/cosim.mk
 include mk/rearm.mk
+include mk/model.mk
+include mk/flux.mk
 
 # Python packages at their pinned versions
 setup: build/setup.stamp

@@ -1,17 +1,40 @@
 cascode-warden datasheet
 ========================
 
-cascode-warden quenches and recharges one wire-bonded SPAD on IHP SG13G2. The cathode (CAT) idles at the recharge rail VREC, so the SPAD sits 5 V above breakdown. An avalanche pulls CAT down, a compensated rhigh and cap_cmim divider passes one third of it to SENSE, and an npn13G2 comparator with hv NMOS cascodes trips when SENSE falls below REF. A 32 um keeper holds CAT within about 17 mV of VREC at rest through the recharge stack's own cascode, and REF comes from a second ladder that hangs from VREC through a replica of that keeper and cascode, so the threshold sits about 100 mV (cathode-referred) below the one level that both the keeper and every recharge leave. The comparator output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, an rppd-starved hold-off on cap_cmim runs, and a stacked hv PMOS recharges CAT. Every device that sees the 5 V swing is a 3.3 V sg13_hv device in a stack of two.
+cascode-warden is an active quench and recharge front end for one external wire-bonded SPAD on IHP SG13G2. You connect the SPAD cathode to CAT, and the front end holds it at the recharge rail VREC, so the SPAD rests 5 V above breakdown. An avalanche pulls CAT down, a compensated rhigh and cap_cmim divider passes one third of it to SENSE, and a cascoded npn13G2 comparator trips when SENSE falls below REF, about 100 mV (cathode-referred) below the recharged level. The comparator output DETB sets the quench gate QG through one armed pull-up, a stacked hv NMOS pulls CAT to 0 V, an rppd-starved hold-off runs, and a stacked hv PMOS then recharges CAT to VREC. Every device that sees the 5 V swing is a 3.3 V sg13_hv device in a stack of two. Each counted quench gives one PULSE on the 1.2 V rail, and a TEST input injects an emulated avalanche for production self-test.
 
-The comparator, the divider, the quench stack and the recharge stack are drawn in Magic and every bench simulates their extracted netlists (capacitance only). The other cells (bias, control, hold-off, recharge gate, injection) are simulated from their schematics with estimated wire loads. The figures below name the run they come from.
+::
 
-Ports
------
+            VREC ──────────┬────────────────┬──────────────────┐
+                           │                │                  │
+                 cw_recharge_gate     cw_recharge         cw_divider
+                 (RG, KG, VMID) ──►   (PMOS stack,        (REF ladder ── REF, VCB)
+                           ▲           keeper)                 │
+                           │              │                    ▼
+ SPAD ── CAT ──┬───────────┼──────────────┴── cw_divider ── SENSE ──► cw_comparator ── DETB
+               │           │                  (sense ladder)          (npn arrays, cascodes,
+           cw_quench ◄─ QG ── cw_control ◄── DETB                      followers, restore)
+           (NMOS stack)        │   ▲   ▲
+               │               │   │   └── cw_holdoff (hold-off, RCH time-out)
+           cw_inject ◄─ TEST33 ┘   └────── PD, TEST (1.2 V) ; PULSE (1.2 V) ──► cw_selftest
+                                           cw_bias (rppd-set mirrors, sleep) feeds comparator and holdoff
+
+The comparator, the divider, the quench stack and the recharge stack are drawn in Magic. Every figure below names its bench, its corner and its view. The view is one of these:
+
+- extracted: the block alone, simulated from its extracted layout (capacitance only);
+- mixed: the whole front end or a group of cells, in which the drawn blocks are extracted and the other cells (bias, control, hold-off, recharge gate, injection) are simulated from their schematics with estimated wire loads;
+- schematic: every cell from its schematic;
+- model: the Python model.
+
+Unless another run is named, a figure comes from the clean-clone CI run (``signoff run`` on every configuration in ``signoff/``) of commit e2861f3.
+
+Pins
+----
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Pin
      - Direction
      - Level
      - Function
@@ -48,22 +71,205 @@ Ports
      - VDD12
      - one pulse per counted quench, from the QG set event to the start of recharge
 
+The SPAD that the benches use is a model with 0.8 pF from cathode to anode, 0.2 pF from cathode to ground for the bond wire and pads, and 1 kOhm in series with the avalanche. The front end itself adds 0.769 pF at tt and 0.793 pF at ss_hot on CAT at rest (load bench, mixed), within the 0.8 pF that the design allows.
+
+Ratings and operating conditions
+--------------------------------
+
+Only the operating range below has been simulated, and no rating beyond it is given. Inside the front end every sg13_hv device is meant to see 3.6 V or less between any two terminals and every npn13G2 1.5 V or less from collector to emitter. The npn limit holds at every corner. The hv limit is still exceeded by logic edges at the fast corners (see Open rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD33
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDD12
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - VREC
+     - 4.75
+     - 5.0
+     - 5.25
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+
+The corners are tt (3.3 V, 1.2 V, 5.0 V, 27 C), ss_cold and ss_hot (3.0 V, 1.08 V, 4.75 V, slow devices, worst-case passives and HBT, -20 C and 85 C), ff_hot and ff_cold (3.6 V, 1.32 V, 5.25 V, fast devices, best-case passives and HBT, 85 C and -20 C).
+
+Power sequence
+~~~~~~~~~~~~~~
+
+Bring VDD33 up before VREC, and take VREC down before VDD33, because the quench cascode's gate is on VDD33. Hold PD high until every rail is up. A power-up with PD held low runs as a wake-up only when VDD33 rises within about 0.3 us.
+
+The front end also survives the reverse order. Until VDD33 passes VMID plus a threshold, rhigh pull-ups hold RG and the keeper gate KG at VREC, so CAT stays near 0 V and the quench cascode sees 0.34 V or less (powerup bench, mixed). The largest npn VCE over both orders is 1.37 V (ss_cold).
+
+After power-up the REF ladder must settle before the threshold is valid. The time from power-up to ready, with REF within 1 mV of its final value, is printed by the quench bench as ``ready_ns``. It is 272 ns at tt and 367 ns at ss_cold (quench bench, mixed). Avalanches that arrive before that meet a threshold that is still moving.
+
 Operation
 ---------
 
-While armed, ARM enables the QG pull-up and the keeper holds CAT at VREC. When DETB falls, QG rises with no gate between DETB and the pull-up, the cycle latch in cw_control sets, ARM falls and the keeper turns off. QG stays latched through the hold-off of cw_holdoff (4.5 ns nominal). At the end of the hold-off QG falls first, and only then does RCH turn the PMOS stack on through cw_recharge_gate. RCH ends shortly after DETB rises again, or at a time-out of about 3 ns. The end of RCH clears the cycle latch and ARM rises whatever ended the recharge. If DETB is still low then, because an avalanche struck during the recharge, the armed pull-up sets QG at once and the event is counted as a new detection. The front end therefore never rests with CAT low and the quench disarmed.
+While armed, ARM enables the QG pull-up and the keeper holds CAT within 16.6 mV of VREC (ff_hot, quench bench, mixed). When DETB falls, QG rises with no gate between DETB and the pull-up, the cycle latch in cw_control sets, ARM falls and the keeper turns off. QG stays latched through the hold-off of cw_holdoff. At the end of the hold-off QG falls first, and only then does RCH turn the PMOS stack on through cw_recharge_gate. RCH ends shortly after DETB rises again, or at a time-out of about 3 ns. The end of RCH clears the cycle latch and ARM rises. If DETB is still low then, because an avalanche struck during the recharge, the armed pull-up sets QG at once and the event is counted as a new detection, so the front end never rests with CAT low and the quench disarmed.
 
-PULSE is QG gated by ARMED, shifted to VDD12. ARMED is set at the first re-arm with DETB high and cleared by sleep, so sleep entry and wake-up emit no PULSE.
+PULSE is QG gated by ARMED and shifted to VDD12. It rises with the QG set event and falls at the start of the recharge. ARMED is set at the first re-arm with DETB high and cleared by sleep, so sleep entry and wake-up emit no PULSE.
+
+Count cycle
+~~~~~~~~~~~
+
+.. image:: plots/quench_cycle.png
+
+The plot shows CAT, SENSE, QG, RCH, ARM and DETB around one avalanche. It is made by ``doc/plots/make_plots.py quench-cycle`` from the quench bench's waveforms at tt of an earlier run, on the schematic, and was not redrawn for the present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Starts at
+     - Ends at
+     - Figure
+   * - Detect
+     - avalanche trigger
+     - QG at VDD33/2 (quench onset)
+     - reaction from the threshold crossing 0.54 ns at tt, 0.70 ns at ss_hot (quench bench, mixed)
+   * - Hold-off
+     - QG set, PULSE rises
+     - hold-off end
+     - 4.15 ns at tt, 5.03 ns at ss_hot (holdoff bench, schematic)
+   * - Release
+     - hold-off end, QG falls
+     - RCH rises, PULSE falls
+     - not measured on its own
+   * - Recharge
+     - RCH rises
+     - RCH ends 0.3 ns after DETB rises, or at the time-out
+     - time-out at least 2.63 ns (ff_cold, holdoff bench, schematic)
+   * - Re-armed
+     - ARM rises with DETB high
+     -
+     - dead time from the trigger 8.42 ns at tt, 10.71 ns at ss_hot (quench bench, mixed)
 
 Sleep and wake-up
 -----------------
 
-PD high forces QG high, so CAT is held at 0 V and the SPAD sits at zero excess bias. RCH, ARM and the keeper are off, DETB is held high and the bias, the comparator and the control draw only leakage from VDD33 and VDD12. The REF ladder and its replica stay on from VREC, so REF and VCB need no settling time at wake-up. When PD falls, a wake timer on rppd and cap_cmim (about 80 ns at tt) keeps QG forced high until the bias and the comparator have settled. The hold-off has then expired, so QG falls, the first recharge runs, and the first re-arm with DETB high sets ARMED.
+Drive PD high between laser shots. PD high forces QG high, so CAT is held at 0 V and the SPAD sits at zero excess bias and cannot fire. RCH, ARM and the keeper are off, DETB is held high, and the bias, the comparator and the control draw only leakage from VDD33 and VDD12. The REF ladder and its replica stay on from VREC, so REF needs no settling time at wake-up.
+
+When you release PD, a wake timer on rppd and cap_cmim keeps QG high until the bias and the comparator have settled. QG then falls, the first recharge runs, and the first re-arm with DETB high sets ARMED. That cycle is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst
+     - Limit
+     - Bench, view
+   * - Wake-up, PD release to the first valid quench
+     -
+     - 107 ns (ss_hot)
+     - 200 ns
+     - wake, mixed
+   * - Sleep current into VDD33 and VDD12
+     -
+     - 1.20 uA (ff_hot)
+     - 5 uA at ff_hot
+     - wake, mixed
+   * - VREC current in sleep
+     - 206 uA
+     - 327 uA (ff_hot)
+     -
+     - wake, mixed
+   * - PULSEs over sleep entry, sleep and wake-up
+     - 0
+     - 0
+     - 0
+     - wake, mixed
+
+The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst
+     - Limit
+     - Bench, view
+   * - Reaction, threshold crossing to quench onset
+     - 0.54 ns
+     - 0.70 ns (ss_hot)
+     - 1.2 ns
+     - quench, mixed
+   * - Cathode fall, 90% to 10% of the excess bias
+     -
+     - 1.07 ns (ss_hot)
+     - 1.5 ns
+     - quench, mixed
+   * - Dead time, avalanche to re-armed
+     - 8.42 ns
+     - 10.71 ns (ss_hot)
+     - 12 ns
+     - quench, mixed
+   * - Threshold offset at the cathode, mean and 3 sigma of 40 samples
+     -
+     - -22.3 mV (ff_cold) to 23.1 mV (ss_hot)
+     - 30 mV
+     - threshold, mixed
+   * - Power from all rails at 40 Mcounts/s
+     - 14.6 mW
+     -
+     - 15 mW at tt
+     - quench, mixed
+   * - Charge per avalanche
+     - 3.50 pC
+     - 4.17 pC (ss_hot)
+     -
+     - quench, mixed
+   * - Largest npn VCE while counting
+     -
+     - 1.38 V (ss_cold)
+     - 1.5 V
+     - quench, mixed
+   * - Threshold distance below CAT, avalanches 25 ns apart
+     -
+     - 85.0 mV (ff_hot) to 128 mV (ss_cold)
+     - 70 to 130 mV
+     - quench, mixed
+   * - Injections counted by the whole circuit
+     - 8
+     - 8 at every corner
+     - 8
+     - top, mixed
+   * - Timing jitter, estimate from .noise (stretch)
+     -
+     - 0.29 ps (ss_hot)
+     - 30 ps
+     - jitter, mixed
+
+The offset row is open because one of its 200 runs gave no value (see Open rows). The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+The table below gives every row of the configuration with its least, typical and greatest value over the five corners. It is generated by ``doc/datasheet_tables.py`` from the ``spec/values.csv`` of the next clean-clone ``signoff run signoff/cascode_warden.toml``. Its view column says schematic for both the mixed and the schematic views.
+
+.. include:: datasheet_characteristics.rst
 
 Self-test
 ---------
 
-cw_selftest (SystemVerilog, VDD12 domain, 100 MHz clock, asynchronous active-low reset) clears its count when ``start`` rises and fires ``events`` TEST pulses, one clock long and ``gap`` clocks apart. Each TEST edge sets a latch in cw_inject, whose hv inverter pulls the lower plate of the injection capacitor from VDD33 to VSS and steps CAT down by about 0.3 V. QG resets the latch, so the plate returns while the quench holds CAT at 0 V. PULSE edges are counted by a 4-bit Gray counter clocked by PULSE itself and carried into the clock domain by a two-stage synchroniser, so pulses closer than a clock period are not lost. ``done`` rises 9 clocks after the last TEST, and ``pass`` is ``done`` with a count equal to ``events``.
+cw_selftest is a SystemVerilog sequencer on VDD12 that fires a set number of TEST injections and counts the PULSEs that come back. Each TEST edge sets a latch in cw_inject, whose hv inverter pulls the lower plate of the injection capacitor from VDD33 to VSS and steps CAT down by about 0.3 V. QG resets the latch, so the plate returns while the quench holds CAT at 0 V. The PULSE edges are counted by a 4-bit Gray counter clocked by PULSE itself and carried into the clock domain by a two-stage synchroniser, so pulses closer together than a clock period are not lost, as long as no more than 15 arrive between two clock edges.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +278,14 @@ cw_selftest (SystemVerilog, VDD12 domain, 100 MHz clock, asynchronous active-low
      - Direction
      - Width
      - Function
-   * - clk, rst_n
+   * - clk
      - input
      - 1
-     - clock and asynchronous reset
+     - clock, 100 MHz
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
    * - start
      - input
      - 1
@@ -84,172 +294,152 @@ cw_selftest (SystemVerilog, VDD12 domain, 100 MHz clock, asynchronous active-low
      - input
      - 1
      - PULSE of the front end
-   * - events, gap
+   * - events
      - input
      - 8
-     - injections in a run, clocks between injections (2 at least)
+     - injections in a run
+   * - gap
+     - input
+     - 8
+     - clocks from one injection to the next, raised to 2 if smaller
    * - test
      - output
      - 1
-     - to the TEST input of the front end
-   * - busy, done, pass
+     - to TEST of the front end, one clock high for each injection
+   * - busy
      - output
      - 1
-     - run status
+     - high while injecting and settling
+   * - done
+     - output
+     - 1
+     - high once the run has finished, until the next start
+   * - pass
+     - output
+     - 1
+     - done, with count equal to events
    * - count
      - output
      - 8
      - PULSEs counted since start, saturating at 255
 
-Power sequence
---------------
+To run a self-test:
 
-Bring VDD33 up before VREC, and take VREC down before VDD33. The front end also survives the reverse order: until VDD33 passes VMID plus a threshold, rhigh pull-ups force RG and the keeper gate KG to VREC and the level shifter ignores RCH and KEN, so CAT stays near 0 V and the quench cascode, whose gate is on VDD33, sees 0.34 V or less (power-up bench). A power-up with PD held low runs as a wake-up only when VDD33 rises within about 0.3 us, so hold PD high until the rails are up. The REF ladder needs about 0.36 us from power-up at ss_cold to settle within 1 mV (``quench.ready_ns``), and the first avalanches before that meet a threshold that is still moving.
+1. Release rst_n with the clock running, and hold PD low until the wake-up has finished (200 ns covers every corner).
+2. Set events and gap. The benches use a gap of 4 clocks.
+3. Raise start and hold it for at least two clocks, because it passes through a two-stage synchroniser.
+4. Wait for done, which rises 9 clocks after the last injection, and read pass and count.
 
-Results
--------
+A count above events means extra pulses, such as a re-quench. With the transistors, the top bench fires eight injections at a gap of 4 clocks after wake-up, and the whole circuit counts 8 at every corner (top, mixed). The sequencer's own bench fires 64 injections into a behavioural front end in Icarus and must count all 64, and the sequencer goes through the kit's OpenROAD flow. Both passed in the same CI run.
 
-The figures come from the earlier clean-clone CI run of commit 90482df (the README's table gives those of the latest run), with cw_divider, cw_quench and cw_recharge extracted from their layouts and the other cells from their schematics. The threshold offsets are from a single-bench run after the REF head unit was shortened.
+Model
+-----
+
+The Python model in ``model/`` describes the front end in three parts, one module each:
+
+- ``threshold.py`` refers the comparator's trip point to the cathode. The sense ladder sets SENSE = k_s CAT less the base current times the ladder's source resistance. REF = k_r (VREC less the replica's drop) less the same term on the REF side, and at the trip the pair shares its tail, so each side draws half of the total base current. The spread comes from each rhigh device (5% sheet-resistance sigma over the root of its area in um2), through the ladder ratios, and from the npn arrays (10% area sigma on each of 16 devices a side).
+- ``deadtime.py`` adds the stages of one count cycle. The threshold crossing solves C dV/dt = -V/R (1 - exp(-t/tau)) for the SPAD bench model on the cathode's whole capacitance. The hold-off integrates C(V)/I(V) down the starved ramp to the Schmitt trip. The recharge is the gate shifter's delay plus C (V_trip - 0) over the stack's mean current. Comparator, QG drive, release and re-arm are block delays.
+- ``counting.py`` gives the passive law m = n exp(-n t_dead), the active law m = n/(1 + n t_dead) and an event simulation of the front end's own cycle. That simulation is blind through the hold-off and counts an avalanche that strikes during the recharge at the RCH time-out.
+
+The model bench (``model`` in ``signoff/cascode_warden.toml``, a command bench) runs at every corner. It simulates the blocks on their own at that corner through the corner's header and netlist, with the drawn blocks extracted:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - ff_cold
+   * - Block run
+     - Gives
+   * - cathode: recharge stack and gate, divider, quench stack, injection, at rest
+     - IP capacitance on CAT (AC at 50 MHz), rest level, keeper drop, REF
+   * - comparator on cw_bias, 100 mV overdrive both ways
+     - fall and rise delays, base currents
+   * - resistors: each rhigh size of cw_divider alone
+     - unit resistances at the corner, for the ladder ratios and source resistances
+   * - holdoff ramp: cw_holdoff with the ramp node forced
+     - ramp current and capacitance every 100 mV, Schmitt trip level
+   * - holdoff edges: cw_holdoff driven by QG and RCH
+     - input and output delays, RCH time-out
+   * - recharge: cw_recharge_gate and cw_recharge into the cathode's capacitance
+     - RCH to RG delay, mean stack current up to the threshold
+   * - control: cw_control, cw_holdoff and cw_bias with DETB driven
+     - QG drive, release and re-arm delays
+
+It then runs one whole-circuit cycle (an avalanche at 600 ns, once REF has settled) and prints ``dead_error_pct``, the model's dead time against the transistors', which the row model_dead holds within 10% at every corner. The model reads the ladders' topology and device sizes from the divider's schematic netlist. The whole-circuit cycle uses the extracted drawn blocks, as every other bench does.
+
+.. include:: datasheet_model.rst
+
+.. image:: plots/dead_stages.png
+
+.. image:: plots/count_rate.png
+
+.. image:: plots/offset.png
+
+The plots are made by ``doc/plots/make_plots.py`` (subcommands ``dead-stages``, ``count-rate`` and ``offset``) and the table by ``doc/model_table.py``, from the run named in each.
+
+The sequencer bench's behavioural front end takes its dead time, its PULSE width (QG set to the start of the recharge) and its shortest PULSE delay from the model bench at tt, through ``tb/cw_frontend_timing.svh`` (``make model-tt timing``). The injection path ahead of the avalanche is not in the model, so the bench spreads the PULSE delay over 8 ns beyond the model's detect time, which also lands PULSE at every phase of the sequencer clock.
+
+Open rows
+---------
+
+These rows miss their limit or are not done, and each stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
      - Limit
-   * - Reaction (ns)
-     - 0.67
-     - 0.78
-     - 0.85
-     - 0.56
-     - 0.53
-     - 1.2
-   * - Cathode fall 90% to 10% (ns)
-     - 0.87
-     - 1.03
-     - 1.20
-     - 0.75
-     - 0.62
-     - 1.5
-   * - Dead time (ns)
-     - 8.45
-     - 9.73
-     - 10.69
-     - 7.52
-     - 6.84
-     - 12
-   * - Power at 40 Mcounts/s (mW)
-     - 13.4
-     - 10.1
-     - 10.2
-     - 18.4
-     - 17.7
-     - 15 at tt
-   * - Charge per avalanche (pC)
-     - 4.00
-     - 4.26
-     - 4.64
-     - 3.72
-     - 3.45
-     -
-   * - VREC minus CAT at rest (mV)
-     - 11.8
-     - 9.8
-     - 14.8
-     - 16.6
-     - 10.7
-     - 30
-   * - Power-up to ready (ns)
-     - 273
-     - 365
-     - 286
-     - 195
-     - 240
-     -
-   * - Wake-up (ns)
-     - 87
-     - 107
-     - 107
-     - 76
-     - 76
-     - 200
-   * - Sleep current, VDD33 and VDD12 (uA)
-     - 0.80
-     - 0.60
-     - 0.70
-     - 1.18
-     - 0.98
-     - 5 at ff_hot
-   * - VREC current in sleep (uA)
-     - 206
-     - 141
-     - 180
-     - 327
-     - 257
-     -
-   * - npn VCE while counting (V)
-     - 1.27
-     - 1.37
-     - 1.18
-     - 1.19
-     - 1.33
-     - 1.5
-   * - Threshold offset, nominal sample (mV)
-     - 0.0 (mean of 40)
-     - 4.6
-     - 6.5
-     - -5.0
-     - -6.5
-     -
-   * - IP load on CAT (pF)
-     - 0.78
-     - 0.80
-     - 0.80
-     - 0.75
-     - 0.75
-     - 0.8
-   * - Injections counted by the sequencer
-     - 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 8
-   * - Largest hv device voltage while counting (V)
-     - 3.64
-     - 3.54
-     - 3.45
-     - 3.91
-     - 3.90
-     - 3.6
-
-The ss_cold count is from a single-bench run with the sequencer started at 700 ns. The comparator alone, extracted, takes 0.49 to 0.53 ns from SENSE crossing REF to DETB at half VDD33 with 100 mV overdrive and 60 fF on DETB (cw_comparator configuration, five corners), within the 0.60 ns that the reaction budget gives it. The reaction and power figures above were taken before its restore tail was raised from 0.25 to 0.35 mA. The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
-
-.. image:: plots/quench_cycle.png
-
-The quench cycle plot is made by ``doc/plots/make_plots.py`` from the quench bench's waveforms at tt of an earlier run and was not redrawn for this circuit.
-
-The four drawn blocks, made from their GDS by ``doc/plots/layout_png.py``:
-
-.. image:: plots/layout_cw_comparator.png
-
-.. image:: plots/layout_cw_divider.png
-
-.. image:: plots/layout_cw_quench.png
-
-.. image:: plots/layout_cw_recharge.png
-
-Figures that miss their limits stand in ``signoff/pending`` with their reasons.
+     - Reason
+   * - Threshold offset
+     - one of 200 runs gave no value (ff_hot sample 2)
+     - 30 mV
+     - no DC operating point at the first point of the ramp, after three attempts; the other 199 are within the limit
+   * - Largest hv device voltage while counting
+     - 3.91 V (ff_hot)
+     - 3.6 V
+     - logic edges in cw_holdoff, cw_control, cw_inject and cw_recharge_gate couple past VDD33, which is itself 3.6 V at the fast corners
+   * - Largest hv device voltage over sleep and wake-up
+     - 4.04 V (ff_cold)
+     - 3.6 V
+     - the PD level shifter of cw_control as PD releases
+   * - Largest hv device voltage over power-up
+     - 4.03 V (ff_cold)
+     - 3.6 V
+     - logic edges during the VDD33 ramp
+   * - Threshold distance, first avalanche after a rest
+     - 54.9 mV (ss_hot)
+     - 70 to 130 mV
+     - at cap wcs the divider's high-frequency ratio is 16% above its DC ratio, so SENSE falls faster than CAT/3
+   * - SENSE above its final value after a recharge
+     - 764 mV (ss_cold)
+     - 300 mV
+     - the compensation is biased high, and a smaller overshoot at wcs needs more cmim than the 0.8 pF load allows
+   * - SENSE below its final value after a recharge
+     - 51.4 mV (ff_cold)
+     - 10 mV
+     - the extracted comparator loads SENSE with about 110 fF, where the divider was compensated for 80 fF
+   * - RG back before QG rises, after a recharge-struck avalanche
+     - QG 1.48 ns early (ss_hot)
+     - 0 ns
+     - RG is held at VMID and needs about 1.2 ns to return (recharge_hit bench)
+   * - CAT rise through the drawn recharge stack alone
+     - 1.26 ns (ss_hot, extracted)
+     - 1.15 ns
+     - above the plan's recharge budget, while the whole-circuit dead time is met
+   * - SENSE undershoot, drawn divider alone
+     - 74.1 mV (ff_cold, extracted)
+     - 10 mV
+     - same cause as SENSE below its final value
+   * - Model dead time against the transistors
+     - not built
+     - 10%
+     - the model and its bench were not yet part of that run, nor was the circuit fault that must move one of the model's figures
 
 Limitations
 -----------
 
-- At rest SENSE is only 25 mV above REF, which leaves the comparator's restore stage partly switched, so its pull-down conducts against the pull-up. With the 0.35 mA restore tail that meets the comparator's delay budget, this costs about 0.5 mA from VDD33 at tt and holds DETB at 3.14 V instead of 3.27 V at rest (quench bench, tt).
-- At the fast corners VDD33 is itself 3.6 V, and logic edges in the control, hold-off, injection and level-shifter cells still couple a few hundred millivolts past the rail, up to 4.0 V on an hv device. The rows stand in ``signoff/pending``.
-- After a recharge SENSE overshoots by up to 0.76 V (cathode-referred) at the slow corners, and at the fast corners it undershoots by about 50 mV a few nanoseconds later, because the extracted comparator loads SENSE with about 110 fF where the divider was compensated for 80 fF (settle bench, clean-clone CI of commit e2861f3). While the overshoot decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 128 mV 25 ns after the previous avalanche at ss_cold (quench bench, same run).
-- An avalanche that starts early in a recharge carries about four times the charge of a normal one before it is quenched.
-- The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+- At rest SENSE is only 25 mV above REF, which leaves the comparator's restore stage partly switched, so its pull-down conducts against the pull-up. This costs about 0.5 mA from VDD33 at tt and holds DETB at 3.14 V instead of 3.27 V at rest (quench bench, tt).
+- While the SENSE overshoot after a recharge decays, with a time constant of about 15 ns, the threshold sits further below CAT, up to 128 mV 25 ns after the previous avalanche at ss_cold. An avalanche closer than about 15 ns to a re-arm meets SENSE still overshooting, which lengthens its reaction.
+- An avalanche that starts early in a recharge carries about four times the charge of a normal one (19.8 pC at ss_hot, recharge_hit bench) before it is quenched.
+- The REF ladder sets the threshold at a fixed ratio of the rest level, 112 mV below 5.00 V and 118 mV below 5.25 V, so the threshold distance follows VREC.
+- At wake-up REF dips by about 110 mV for about 100 ns while the cascode gates charge from the VCB tap (threshold bench, ff_cold). The wake-up time is unchanged.
+- At crossed corners beyond the five locked ones (``make crossings``, schematic), power at 40 Mcounts/s reaches 17.3 mW at ff_wcs_hot against 15 mW, which the specification judges at tt only.

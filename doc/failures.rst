@@ -175,3 +175,12 @@ The block bench found no operating point at tt
 
 Waveforms of the quench bench were read on a wrong time axis
    With a maximum time step on the tran line and ``.options interp``, ngspice 45 wrote a raw file whose time axis stopped at 310 ns and then jumped to the end, and the post script found no second avalanche. The bench now writes every time step.
+
+Model
+-----
+
+The model's hold-off came out 17% short
+   The first hold-off stage took one capacitance for the ramp node, from an AC run at rest with QG low, and gave 3.48 ns against 4.18 ns for cw_holdoff alone at tt. The node reads 77 fF at VDD33 but up to 113 fF near the Schmitt trip, where the trigger's devices conduct, and the Schmitt trigger itself needs 0.66 ns to regenerate once the ramp reaches its DC trip level. The model now integrates C(V)/I(V) from an AC run every 100 mV along the ramp, and takes the output stage from the ramp's crossing of the DC trip level to HEND, which gives 4.25 ns (model bench at tt).
+
+The model's threshold sat 64 mV high
+   The base currents were read at rest, where SENSE is 100 mV above REF and the sense array takes the whole tail (0.99 uA against 0.03 uA on the REF side), so the model charged 22 mV of base drop at SENSE and none at REF. At the trip the pair shares its tail, so each side now draws half of the total, and both drops nearly cancel through the matched source resistances of the two ladders.

@@ -8,7 +8,7 @@ mkdir -p "$out"
 
 # Compile
 echo "compiling the sequencer bench into $out"
-if ! iverilog -g2012 -Wall -o "$out/seq.vvp" \
+if ! iverilog -g2012 -Wall -I "$root/tb" -o "$out/seq.vvp" \
     "$root/rtl/cw_selftest.sv" "$root/tb/cw_frontend_model.sv" "$root/tb/tb_selftest.sv"; then
   echo "compilation failed"
   exit 1

@@ -1,5 +1,6 @@
 // Sequencer testbench around the front-end model
 `timescale 1ns/1ps
+`include "cw_frontend_timing.svh"
 
 module tb_selftest;
 
@@ -22,7 +23,17 @@ module tb_selftest;
       .test(test), .busy(busy), .done(done), .pass(pass), .count(count)
   );
 
-  cw_frontend_model #(.SEED(7)) frontend (.test(test), .pulse(pulse));
+  // Take the dead time, the PULSE width and the shortest PULSE delay from the
+  // model at tt. The injection path ahead of the avalanche is not in the model,
+  // so the delay is spread over most of a clk period beyond it, which also
+  // lands PULSE at every phase of the sequencer clock.
+  cw_frontend_model #(
+      .DELAY_MIN_NS(`CW_MODEL_DETECT_NS),
+      .DELAY_MAX_NS(`CW_MODEL_DETECT_NS + 8.0),
+      .WIDTH_NS(`CW_MODEL_WIDTH_NS),
+      .DEAD_NS(`CW_MODEL_DEAD_NS),
+      .SEED(7)
+  ) frontend (.test(test), .pulse(pulse));
 
   // Count TEST pulses independently of the sequencer
   int injections = 0;

@@ -1,0 +1,8 @@
+# Poisson photon trains through the whole front end at tt, kept out of CI
+# CYCLE names the cycle JSON of the model bench, for example CYCLE=build/sim/model/model.json
+CYCLE ?= tests/cases/cycle_tt.json
+
+.PHONY: flux
+
+flux: build
+	python3 flux/run_flux.py --cycle $(CYCLE)

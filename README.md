@@ -80,6 +80,9 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | `make layout` | Draws the four laid-out blocks with their Magic scripts into `build/gds/`. |
 | `make crossings` | Runs the threshold, settle and quench benches once at the crossed corners and writes `doc/crossings.rst` (outside CI). |
 | `make rearm-sweep` | Sweeps a second avalanche through the recharge and re-arm at tt and writes `doc/rearm_sweep.rst` (outside CI). |
+| `make model-tt` | Runs the model bench at tt into `build/model_tt/`: the block runs, the Python model and one whole-circuit cycle. |
+| `make timing` | Writes `tb/cw_frontend_timing.svh`, the sequencer bench's dead time, PULSE width and shortest PULSE delay, from the model bench record of `make model-tt`. |
+| `make flux` | Runs the whole front end under seeded Poisson photon trains at tt and writes `doc/flux.rst` and `doc/flux.csv` with the model's count for the same photons (outside CI). |
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
@@ -93,7 +96,8 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | `layout/` | Magic Tcl scripts of cw_comparator, cw_quench, cw_divider and cw_recharge, the resistor marker step, and `rules.py`, the own LU.b and wide-metal spacing check |
 | `spice/` | `cw_frontend.spice`, which wires the leaves |
 | `benches/` | ngspice decks, the SPAD bench model, the d_cosim wrapper, post scripts |
-| `rtl/`, `tb/` | `cw_selftest.sv`, its bench around a behavioural front end, the reset test |
+| `model/` | the Python model (threshold, dead time, counting), its block decks and the model bench |
+| `rtl/`, `tb/` | `cw_selftest.sv`, its bench around a behavioural front end with timing from the model, the reset test |
 | `flow/` | the OpenROAD flow script of the sequencer |
 | `signoff/` | the whole-circuit configuration, one analog configuration for each drawn block, the copied locked limits, the pending list |
 | `crossings/`, `mk/` | the crossed-corner configuration and runner, make fragments |
