@@ -332,6 +332,42 @@ To run a self-test:
 
 A count above events means extra pulses, such as a re-quench. With the transistors, the top bench fires eight injections at a gap of 4 clocks after wake-up, and the whole circuit counts 8 at every corner (top, mixed). The sequencer's own bench fires 64 injections into a behavioural front end in Icarus and must count all 64, and the sequencer goes through the kit's OpenROAD flow. Both passed in the same CI run.
 
+Layout
+------
+
+Four blocks are drawn, each by a Magic Tcl script in ``layout/`` that places the kit's devices and draws their wiring by explicit coordinates (``make layout`` writes the GDS into ``build/gds/``). The other cells (cw_bias, cw_control, cw_holdoff, cw_recharge_gate, cw_inject) and the top-level wiring are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching and protection
+   * - cw_comparator
+     - 89.7 x 108.4
+     - the two npn13G2 arrays of 16 in common centroid with a ring of dummies, MOS devices with guard rings
+   * - cw_divider
+     - 313.2 x 292.2
+     - the sense ladder's two-unit resistors interdigitated (R2a, R1a, R3a, R3b, R1b, R2b) and the REF ladder's nine units in a serpentine, each between dummies; the cap_cmim compensation and the keeper replica
+   * - cw_quench
+     - 25.3 x 13.0
+     - the stacked hv NMOS as multi-finger devices with a guard ring
+   * - cw_recharge
+     - 24.7 x 31.6
+     - the stacked hv PMOS as multi-finger devices with a guard ring
+
+The sizes are the bounding boxes of the GDS that ``make layout`` writes. DRC_RESULT and LVS_RESULT are judged by ``signoff run`` on each block's own configuration (``signoff/cw_BLOCK.toml``); LAYOUT_RESULT below gives the outcome in the run named at the top. The project's own script ``layout/rules.py`` checks LU.b (a substrate tie within 20 um of every N+ area outside a well) and the spacing beside wide metal on the four GDS.
+
+.. image:: plots/layout_cw_comparator.png
+
+.. image:: plots/layout_cw_divider.png
+
+.. image:: plots/layout_cw_quench.png
+
+.. image:: plots/layout_cw_recharge.png
+
+The pictures are made from the GDS by ``doc/plots/layout_png.py`` with the kit's KLayout layer properties.
+
 Model
 -----
 

@@ -28,6 +28,7 @@ RATES = (10e6, 40e6, 120e6, 300e6, 600e6)
 SEED_BASE = 2000
 EDGE = 20e-12
 WIDTH = 90e-12
+MAX_JOBS = 5  # five rates, one ngspice thread each, on the 8 cores
 STAND_IN_PATH = Path("tests/cases/cycle_tt.json")
 STAND_IN = "This file is a stand-in for the model bench's cycle at tt, not a result of it. "
 QUENCH_STUCK_NS = 20
@@ -74,8 +75,17 @@ def write_train(rate, times):
     return path
 
 
-def run_case(rate):
-    """Simulate one rate and return its figures, its wall time and why it failed, if it did."""
+def sharing(results):
+    """How many runs shared the machine, as the stored results say."""
+    jobs = sorted({case.get("jobs") for case in results if case["seconds"] is not None and case.get("jobs")})
+    if not jobs:
+        return "and no run stored how many ran beside it"
+    counts = " or ".join(str(count) for count in jobs)
+    return f"with {counts} runs at a time, one ngspice thread each"
+
+
+def run_case(rate, jobs):
+    """Simulate one rate, with jobs runs at a time, and return its figures, its wall time and why it failed, if it did."""
     bench = f"flux_{tag(rate)}"
     out = OUT / tag(rate)
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(out.relative_to(ROOT))]
@@ -98,7 +108,7 @@ def run_case(rate):
         error = "no result: " + " / ".join(tail)
     print(f"finished {bench} in {seconds:.0f} s" + (f": {error}" if error else
           f": {figures['pulses']:.0f} pulses, {figures['avalanches']:.0f} avalanches"), flush=True)
-    case = dict(rate=rate, figures=figures, seconds=seconds, error=error, command=" ".join(command))
+    case = dict(rate=rate, figures=figures, seconds=seconds, error=error, command=" ".join(command), jobs=jobs)
     (out / "result.json").write_text(json.dumps(case, indent=1))
     return case
 
@@ -110,7 +120,7 @@ def stored_case(rate):
         case = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         return dict(rate=rate, figures={}, seconds=None, error=f"did not finish, no result stored ({error.__class__.__name__})",
-                    command="none")
+                    command="none", jobs=None)
     if case["error"]:
         return case
     run = OUT / tag(rate) / "spec" / f"flux_{tag(rate)}" / CORNER
@@ -181,7 +191,7 @@ def write_report(results, cycle, cycle_path, command):
         "Note that a hit during a recharge is counted at the time-out and is followed by a hold-off and a time-out only, "
         "so at high flux the event model can count faster than one per dead time.",
         "",
-        "The wall time is that of one ``signoff sim`` run, with two runs at a time on two cores. "
+        f"The wall time is that of one ``signoff sim`` run, {sharing(results)}. "
         "The same figures are in ``doc/flux.csv``, whose first line is a comment.",
         "",
         f"The runs were made by ``make flux`` and the table by ``{command}``.",
@@ -232,11 +242,11 @@ def write_report(results, cycle, cycle_path, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Poisson photon trains through the whole front end")
     parser.add_argument("--cycle", required=True, help="cycle JSON of the model bench")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help=f"runs at a time, one ngspice thread each, 1 to {MAX_JOBS}")
     parser.add_argument("--report", action="store_true", help="measure the runs in build/flux again and rewrite the report, simulating nothing")
     arguments = parser.parse_args(argv)
-    if not 1 <= arguments.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
 
     try:
         cycle = counting.Cycle.from_json(arguments.cycle)
@@ -261,7 +271,7 @@ def main(argv=None):
     else:
         print(f"running {len(order)} rates at {CORNER}, {arguments.jobs} at a time", flush=True)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(run_case, order))
+            results = list(pool.map(lambda rate: run_case(rate, arguments.jobs), order))
     results.sort(key=lambda case: case["rate"])
     for case in results:
         case["photons"] = len(trains[case["rate"]])

@@ -268,3 +268,10 @@ def test_flux_post_fails_without_its_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDD12", "1.2")
     assert flux_post.main() != 0
+
+
+def test_flux_report_names_the_runs_at_a_time():
+    import run_flux
+    stored = [dict(seconds=100.0, jobs=5), dict(seconds=90.0, jobs=2), dict(seconds=None, jobs=None)]
+    assert run_flux.sharing(stored) == "with 2 or 5 runs at a time, one ngspice thread each"
+    assert "no run stored" in run_flux.sharing([dict(seconds=100.0)])

@@ -54,10 +54,10 @@ def test_garbled_and_missing_flux_fail(tmp_path):
 
 
 def test_cycle_and_dead_time():
-    cycle = make_plots.read_cycle(CASES / "run" / "spec" / "model" / "tt" / "model.json")
-    assert cycle["detect"] == pytest.approx(0.85e-9)
-    assert cycle["timeout"] == pytest.approx(3.0e-9)
-    assert make_plots.dead_time(cycle) == pytest.approx(8.0e-9)
+    cycle = make_plots.read_cycle(CASES / "run" / "spec" / "model" / "tt" / "model.json", make_plots.counting_model())
+    assert cycle.detect == pytest.approx(0.85e-9)
+    assert cycle.timeout == pytest.approx(3.0e-9)
+    assert cycle.dead == pytest.approx(8.0e-9)
 
 
 @pytest.mark.parametrize("record", [
@@ -70,7 +70,7 @@ def test_bad_cycles_fail(tmp_path, record):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(record))
     with pytest.raises(make_plots.PlotError):
-        make_plots.read_cycle(path)
+        make_plots.read_cycle(path, make_plots.counting_model())
 
 
 def test_count_rate_fails_without_the_model(tmp_path, monkeypatch):

@@ -24,7 +24,6 @@ import measure  # noqa: E402
 import stress  # noqa: E402
 
 FLUX_COLUMNS = ["photon_rate", "window_s", "photons", "pulses", "avalanches", "model_counts"]
-CYCLE_STAGES = ("detect", "holdoff", "recharge", "timeout")
 OFFSET_LINE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 SIZE = (6.4, 4.8)
 DPI = 100
@@ -101,28 +100,12 @@ def read_flux(path):
     return {name: table[:, column] for column, name in enumerate(FLUX_COLUMNS)}
 
 
-def read_cycle(path):
-    """The cycle_ns stages of a model JSON file, in seconds."""
-    path = Path(path)
+def read_cycle(path, counting):
+    """The cycle_ns stages of a model JSON file, read by the counting model."""
     try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise PlotError(f"can't read a cycle from {path}: {error}") from error
-    stages = data.get("cycle_ns") if isinstance(data, dict) else None
-    if not isinstance(stages, dict):
-        raise PlotError(f"{path} has no cycle_ns object")
-    cycle = {}
-    for name in CYCLE_STAGES:
-        if name not in stages:
-            raise PlotError(f"{path}: cycle_ns lacks {name}")
-        cycle[name] = finite(stages[name], f"{path}: cycle_ns.{name}") * 1e-9
-        if cycle[name] <= 0:
-            raise PlotError(f"{path}: cycle_ns.{name} must be above 0")
-    return cycle
-
-
-def dead_time(cycle):
-    return cycle["detect"] + cycle["holdoff"] + cycle["recharge"]
+        return counting.Cycle.from_json(path)
+    except counting.CycleError as error:
+        raise PlotError(str(error)) from error
 
 
 def counting_model():
@@ -136,20 +119,19 @@ def counting_model():
 
 def event_rates(counting, cycle, rates, seed):
     """Event-model count rate for a Poisson train at each photon rate, about 20000 photons each."""
-    model_cycle = counting.Cycle(**cycle)
     counted = []
     for index, rate in enumerate(rates):
         duration = 2e4 / rate
         arrivals = counting.poisson_arrivals(rate, duration, seed + index)
-        counted.append(counting.simulate(arrivals, model_cycle).counts / duration)
+        counted.append(counting.simulate(arrivals, cycle).counts / duration)
     return np.array(counted)
 
 
 def count_rate(flux_path, cycle_path, label, out, seed=1):
     flux = read_flux(flux_path)
-    cycle = read_cycle(cycle_path)
     counting = counting_model()
-    dead = dead_time(cycle)
+    cycle = read_cycle(cycle_path, counting)
+    dead = cycle.dead
     print(f"dead time {dead * 1e9:.2f} ns from {cycle_path}", flush=True)
 
     # sweep the laws and the event model to well past saturation
