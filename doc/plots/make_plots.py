@@ -47,7 +47,7 @@ def save(figure, out):
     print(f"wrote {out} ({out.stat().st_size // 1024} kB)", flush=True)
 
 
-def quench_cycle(raw, out):
+def quench_cycle(raw, label, out):
     """CAT, SENSE, QG, RCH and ARM around the first regular avalanche."""
     waves = stress.read_raw(raw)
     time = waves["time"]
@@ -64,7 +64,7 @@ def quench_cycle(raw, out):
     bottom.set_ylabel("V")
     bottom.set_xlabel("time after the avalanche trigger (ns)")
     bottom.legend(loc="right")
-    figure.suptitle("One quench and recharge, schematic, tt (quench bench)")
+    figure.suptitle(f"One quench and recharge, quench bench at tt,\n{label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     print(f"wrote {out}", flush=True)
@@ -79,6 +79,9 @@ def read_flux(path):
         raise PlotError(f"no flux table {path}")
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
+    # make flux writes one comment line that names its generator ahead of the header
+    while lines and lines[0] and lines[0][0].startswith("#"):
+        lines.pop(0)
     if not lines or lines[0] != FLUX_COLUMNS:
         raise PlotError(f"{path} does not start with the header {','.join(FLUX_COLUMNS)}")
     rows = []
@@ -222,18 +225,10 @@ def spread(samples):
     return mean - 3 * sigma, mean + 3 * sigma
 
 
-def bench_view(values, rows, bench):
-    views = {datasheet_tables.VIEWS[value[5]] for value in values if rows[value[0]]["figure"].startswith(bench + ".")}
-    if not views:
-        raise PlotError(f"values.csv holds no row of bench {bench}, so the view is not known")
-    return ", ".join(sorted(views))
-
-
 def offset(run, label, out, config=datasheet_tables.CONFIG):
     corners, rows = datasheet_tables.read_config(config)
     values = datasheet_tables.read_values(Path(run) / "spec" / "values.csv", corners)
     offsets = read_offsets(run, corners)
-    view = bench_view(values, rows, "threshold")
     limit = rows["offset"]
 
     # check the spread against the one signoff wrote, where it wrote one
@@ -270,7 +265,7 @@ def offset(run, label, out, config=datasheet_tables.CONFIG):
                     fontsize=8)
     axes.set_xlim(-0.6, len(offsets) - 0.4)
     axes.set_ylabel("threshold offset at the cathode (mV)")
-    axes.set_title(f"Threshold offset, threshold bench, {view}, {label}", fontsize=9)
+    axes.set_title(f"Threshold offset, threshold bench, {label}", fontsize=9)
     if notes:
         axes.text(0.01, 0.01, "no value: " + ", ".join(notes), transform=axes.transAxes, fontsize=7, va="bottom")
     axes.legend(fontsize=8, loc="upper right")
@@ -356,14 +351,13 @@ def main():
         command.add_argument("--run", type=Path, required=True, help="folder of a signoff run")
     for command in commands.choices.values():
         command.add_argument("--out", type=Path, default=Path(__file__).parent)
-        if command.prog.split()[-1] != "quench-cycle":
-            command.add_argument("--label", required=True, help="the run, as the plot's title names it")
+        command.add_argument("--label", required=True, help="the run, as the plot's title names it")
     arguments = parser.parse_args()
 
     # run one plot and turn a bad input into a non-zero exit
     try:
         if arguments.command == "quench-cycle":
-            quench_cycle(arguments.quench, arguments.out / "quench_cycle.png")
+            quench_cycle(arguments.quench, arguments.label, arguments.out / "quench_cycle.png")
         elif arguments.command == "count-rate":
             count_rate(arguments.flux, arguments.cycle, arguments.label, arguments.out / "count_rate.png")
         elif arguments.command == "offset":

@@ -20,9 +20,9 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit e2861f3, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
+The figures come from the clean-clone `.ci/run` of commit 596e245, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
 
-That run took 4136 s and ended with SIGNOFF OPEN for the whole front end, cw_divider and cw_recharge, and SIGNOFF PASS for cw_comparator and cw_quench, so every item that failed is listed. The three planted faults (two in the front end and its layout, one in the logic) were caught. After it, only the pending reasons and the documents were brought up to date with its figures.
+That run took 4466 s and ended with SIGNOFF OPEN for the whole front end, cw_divider and cw_recharge, and SIGNOFF PASS for cw_comparator and cw_quench, so every item that failed is listed. All four blocks were DRC clean and LVS matched. The four planted faults were caught: the doubled hold-off capacitor by holdoff_slow (7.48 ns at ss_hot), the missing collector bleed by vce (1.514 V at ff_cold), the quench stack without its guard ring by rule_latchup (2) and the toggle synchroniser by logic_multi (4). After it, the documents, the pending reasons and the plots were brought up to date with its figures, the plot script learnt to skip the comment line of `doc/flux.csv` and to name the run in the quench-cycle title, and pytest ran on that.
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -64,7 +64,8 @@ That run took 4136 s and ended with SIGNOFF OPEN for the whole front end, cw_div
 | CAT rise through the drawn recharge stack alone, 1.7 pF | cw_recharge | 1.26 ns (ss_hot) | 1.15 ns | open, extracted |
 | SENSE to DETB through the drawn comparator alone, 100 mV overdrive | cw_comparator | 0.53 ns (ss_cold) | 0.60 ns | met, extracted |
 | LU.b and wide-metal spacing, own script, four drawn blocks | rules | 0 and 0 | 0 | met |
-| Model dead time against the transistors | model | not built | 10% | open |
+| Model dead time against the transistors | model | +3.4% (ss_cold), +3.2% at tt; model 8.68 ns against 8.41 ns at tt | within 10% | met, model and mixed |
+| Count rate under Poisson photons, tt (`make flux`, outside CI) | flux | 112 pulses for 605 photons in 1 us at 600 Mphotons/s; event model 120 | printed | |
 
 `make crossings` ran the threshold, settle and quench benches at six crossed corners on commit c259097, on the schematic; `doc/crossings.rst` lists every result, failures too.
 
@@ -86,7 +87,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
-`.ci/run` on a clean clone of commit e2861f3 ran for 4136 s on this 8-core machine and ended SIGNOFF OPEN, more than twice the 30-minute aim. The whole front end's rows took 2908 s and its three planted faults 1156 s. The 200 threshold runs took about 14 s of CPU each in a single-bench run of the same bench (about 70 s with the earlier current-draw sweep); the time of each other bench was not broken out.
+`.ci/run` on a clean clone of commit 596e245 ran for 4466 s on this 8-core machine and ended SIGNOFF OPEN, about two and a half times the 30-minute aim. The whole front end's rows took 3164 s, its four planted faults 1224 s, and the four block configurations under a minute together. The 200 threshold runs took about 14 s of CPU each in a single-bench run of the same bench; the time of each other bench was not broken out. `make flux` took 836 to 2288 s a rate with five runs at a time (doc/flux.rst), and `make model-tt` about 5 minutes.
 
 ## Files
 
@@ -100,6 +101,7 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | `rtl/`, `tb/` | `cw_selftest.sv`, its bench around a behavioural front end with timing from the model, the reset test |
 | `flow/` | the OpenROAD flow script of the sequencer |
 | `signoff/` | the whole-circuit configuration, one analog configuration for each drawn block, the copied locked limits, the pending list |
+| `flux/` | the photon-flux configuration (`flux.toml`, outside CI), its decks, runner and post script |
 | `crossings/`, `mk/` | the crossed-corner configuration and runner, make fragments |
 | `tests/` | pytest for the measurements and the rule script, `cases/` with the rule cases, and `faults/` with the planted faults |
 | `doc/` | datasheet, design review, design failures, crossed corners, re-arm sweep, plots |
