@@ -123,11 +123,15 @@ def poisson_arrivals(rate, duration, seed):
 
 
 def sweep(cycle, rates, duration, seed):
-    """Event-simulated count rate at each photon rate, each train drawn from its own seed."""
+    """Event-simulated count rate at each photon rate, each train drawn from its own seed.
+
+    duration is one train length for every rate, or one for each rate."""
+    rates = np.asarray(rates, dtype=float)
+    durations = np.broadcast_to(np.asarray(duration, dtype=float), rates.shape)
     counted = []
-    for index, rate in enumerate(np.asarray(rates, dtype=float)):
-        arrivals = poisson_arrivals(rate, duration, seed + index)
-        counted.append(simulate(arrivals, cycle).counts / duration)
+    for index, (rate, length) in enumerate(zip(rates, durations)):
+        arrivals = poisson_arrivals(rate, length, seed + index)
+        counted.append(simulate(arrivals, cycle).counts / length)
     return np.array(counted)
 
 

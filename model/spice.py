@@ -1,5 +1,6 @@
 """Block runs for the model"""
 
+import math
 import os
 import re
 import subprocess
@@ -52,7 +53,7 @@ def parse(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise RunError(f"no {', '.join(missing)} in the output")
-    bad = [name for name in names if found[name] != found[name] or abs(found[name]) == float("inf")]
+    bad = [name for name in names if not math.isfinite(found[name])]
     if bad:
         raise RunError(f"{', '.join(bad)} is not a finite number")
     return {name: found[name] for name in names}

@@ -202,6 +202,17 @@ def test_sweep_rises_and_then_bends_over():
     assert counted[-1] < rates[-1] / 3
 
 
+def test_sweep_takes_one_train_length_for_each_rate():
+    rates = np.array([1e7, 1e8])
+    lengths = np.array([2e-4, 3e-5])
+    together = counting.sweep(CYCLE, rates, lengths, seed=7)
+    apart = [counting.sweep(CYCLE, [rate], length, seed=7 + index)[0]
+             for index, (rate, length) in enumerate(zip(rates, lengths))]
+    assert list(together) == apart
+    with pytest.raises(ValueError):
+        counting.sweep(CYCLE, rates, np.array([1e-4, 1e-4, 1e-4]), seed=7)
+
+
 # flux bench figures
 
 def flux_waves(pulse_starts_ns, latch_starts_ns, end_ns=2280.0, latch_ns=2.0):

@@ -120,16 +120,6 @@ def counting_model():
         raise PlotError(f"count-rate needs the counting model in model/counting.py: {error}") from error
 
 
-def event_rates(counting, cycle, rates, seed):
-    """Event-model count rate for a Poisson train at each photon rate, about 20000 photons each."""
-    counted = []
-    for index, rate in enumerate(rates):
-        duration = 2e4 / rate
-        arrivals = counting.poisson_arrivals(rate, duration, seed + index)
-        counted.append(counting.simulate(arrivals, cycle).counts / duration)
-    return np.array(counted)
-
-
 def count_rate(flux_path, cycle_path, label, out, seed=1):
     flux = read_flux(flux_path)
     counting = counting_model()
@@ -142,7 +132,8 @@ def count_rate(flux_path, cycle_path, label, out, seed=1):
     highest = max(10.0 / dead, 2.0 * float(photons.max()))
     rates = np.geomspace(1e6, highest, 40)
     print(f"event model at {rates.size} photon rates up to {highest:.3g}/s", flush=True)
-    simulated = event_rates(counting, cycle, rates, seed)
+    # about 20000 photons a train, whatever the rate
+    simulated = counting.sweep(cycle, rates, 2e4 / rates, seed)
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(rates, counting.active(rates, dead), label="active law n/(1+n t)")
