@@ -9,12 +9,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := cw_quench cw_divider cw_recharge cw_comparator
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 # resistor kind of each drawn block, for the marker layers that Magic leaves out
 RESISTORS_cw_divider := rhigh
 RESISTORS_cw_comparator := rppd
 CONFIG := signoff/cascode_warden.toml
 XSCHEM_HOME := $(ROOT)/build/xschem/home
+
+# Python steps run from a virtual environment under build/, because Debian's
+# own python3 refuses a pip install outside one. The bench scripts that
+# signoff starts call python3 by name, so the environment goes first on PATH.
+VENV := $(ROOT)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all setup build netlist layout main test pytest signoff sim crossings clean
 
@@ -25,12 +32,13 @@ include mk/rearm.mk
 include mk/model.mk
 include mk/flux.mk
 
-# Python packages at their pinned versions
-setup: build/setup.stamp
+# Python packages at their pinned versions, in build/venv
+setup: build/venv/setup.stamp
 
-build/setup.stamp: requirements.txt
-	@mkdir -p build
-	python3 -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+build/venv/setup.stamp: requirements.txt
+	@echo "== python packages into build/venv"
+	@test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
 # everything the benches read
@@ -57,13 +65,15 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 # main job: the whole front end counting eight injections at tt
 main: build
+	@echo "== top bench at tt: the whole front end and the sequencer counting eight injections"
+	@echo "   one ngspice run, about $(TOP_MINUTES) minutes on one core; the figures follow when it ends"
 	signoff sim $(CONFIG) top --corner tt
 
 # CI: unit tests, then every configuration whole
 test: build pytest signoff
 
 pytest: setup
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	@echo "== pending"; cat signoff/pending
@@ -83,4 +93,4 @@ clean:
 
 # crossed corners outside CI; results go to doc/crossings.rst
 crossings: build
-	python3 crossings/run_crossings.py
+	$(PYTHON) crossings/run_crossings.py

@@ -23,7 +23,7 @@ rcat cat_src cat 150
 
 .control
 set num_threads=1
-tran 10p 700n 0 50p
+tran 10p 700n 0 0.2n
 
 * SENSE against its final ratio to CAT, referred to the cathode
 meas tran sense_final avg v(sense) from=690n to=700n
@@ -36,5 +36,8 @@ let undershoot_mv = -below
 let overshoot_mv = above
 print undershoot_mv
 print overshoot_mv
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

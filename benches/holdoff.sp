@@ -23,7 +23,7 @@ ctout tout 0 10f
 
 .control
 set num_threads=1
-tran 10p 470n 380n
+tran 10p 470n 380n 20p
 let half = v(vdd33)[length(v(vdd33))-1] / 2
 meas tran holdoff_s trig v(qg) val=half rise=1 targ v(hend) val=half rise=1
 meas tran timeout_s trig v(rch) val=half rise=1 targ v(tout) val=half rise=1
@@ -33,5 +33,8 @@ let timeout_ns = timeout_s * 1e9
 print holdoff_ns
 print timeout_ns
 print nbias_v
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

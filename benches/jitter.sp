@@ -69,6 +69,9 @@ meas tran slope_decision find decision_slope at=decision_cross
 
 let jitter_ps = $noise_value / abs(slope_decision) * 1e12
 print jitter_ps
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 
 .end

@@ -25,11 +25,10 @@ rcheck check_rail check 1k
 ccheck check 0 0.5p
 icheck 0 check sin(0 {amplitude} {freq} {start})
 
-.options interp
 .control
 set num_threads=1
 save v(cat) v(vrec) v(check)
-tran 0.05n 1400n 0 0.05n
+tran 0.05n 1400n 0 0.2n
 
 * keeper drop after 1 us of rest
 let drop = v(vrec) - v(cat)
@@ -62,5 +61,8 @@ if abs(check_pf - 0.5) < 0.005
 else
   echo "check circuit reads the wrong capacitance, no load figure"
 end
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

@@ -21,11 +21,13 @@ cpulse pulse 0 20f
 vpd pd 0 0
 vtest test 0 0
 
-.options interp
 .control
 set num_threads=1
 save nointernals
-tran 50p 1100n
+tran 50p 1100n 0 0.5n
 write powerup.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

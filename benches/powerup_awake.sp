@@ -15,11 +15,13 @@ vtest test_src 0 0
 rtest test_src test 100
 vtrig trig 0 0
 
-.options interp
 .control
 set num_threads=1
 save nointernals
-tran 50p 600n
+tran 50p 600n 0 0.5n
 write powerup_awake.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

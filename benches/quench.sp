@@ -37,7 +37,10 @@ btrig trig 0 v = min(v(regular) + v(late), 1)
 .control
 set num_threads=1
 save nointernals
-tran 10p 1370n 0 50p
+tran 10p 1370n 0 0.2n
 write quench.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

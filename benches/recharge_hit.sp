@@ -38,11 +38,13 @@ cdelayed_late delayed_late 0 10f
 bhit_late hit_late 0 v = (v(window_late) > 0.5 && v(delayed_late) < 0.5) ? 1 : 0
 btrig trig 0 v = min(v(regular) + v(hit_early) + v(hit_late), 1)
 
-.options interp
 .control
 set num_threads=1
 save nointernals
-tran 10p 290n
+tran 10p 290n 0 0.2n
 write recharge_hit.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

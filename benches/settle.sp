@@ -31,7 +31,10 @@ rken ken_src ken 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 760n 0 50p
+tran 10p 760n 0 0.2n
 wrdata settle.txt v(cat) v(sense) v(ref) v(rch) v(qg)
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

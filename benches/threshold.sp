@@ -21,13 +21,13 @@ xrecharge cat vrec 0 vrec kg vmid cw_recharge
 * Force CAT along a ramp below VREC. The first sweep point leaves CAT free
 * at the level that the keeper holds, and from the second on a 1000 S
 * conductance holds CAT at VREC less the ramp's depth. The steps run 5 mV
-* apart for the first 50 mV, 0.5 mV apart from 50 to 190 mV below VREC,
+* apart for the first 50 mV, 1 mV apart from 50 to 190 mV below VREC,
 * where the trip of any offset up to 40 mV lies with the keeper's drop of
 * up to 30 mV, and 50 mV apart down to 0 V. A forced cathode has no step
 * where the keeper runs out of current, which a current draw had.
 vlevel level 0 0
 bforce cat 0 i = pwl(v(level), 0, 0, 1, 1000)
-+ * (v(cat) - max(v(vrec) - pwl(v(level), 1, 0, 11, 0.05, 291, 0.19, 391, 5.69), 0))
++ * (v(cat) - max(v(vrec) - pwl(v(level), 1, 0, 11, 0.05, 151, 0.19, 261, 5.69), 0))
 
 * sense path
 xbias vdd33 0 pd33 pd33b nbias pbias cw_bias
@@ -79,7 +79,7 @@ save v(cat) v(detb) v(vdd33)
 * analyses in the same run found their first point afresh but came out of
 * some mismatch samples far from a solution (SENSE 350 mV low at rest), and
 * the points after it took several steps to return.
-dc vlevel 0 391 1
+dc vlevel 0 261 1
 let cat_rest = v(cat)[0]
 let half = v(vdd33)[0] / 2
 let cat_low_v = vecmin(v(cat))
@@ -121,7 +121,7 @@ if trip_index le 11
   echo "threshold: the trip lies above the fine part of the ramp"
   quit 1
 end
-if trip_index gt 291
+if trip_index gt 151
   echo "threshold: the trip lies below the fine part of the ramp"
   quit 1
 end
@@ -139,6 +139,9 @@ print cat_rest
 print cat_low_v
 print offset_mv
 print vce_max_v
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 
 .end

@@ -10,11 +10,12 @@ xspad cat trig spad_bench
 vtrig trig 0 0
 cpulse pulse 0 20f
 
-* sequencer, clocked at 100 MHz, started once the front end is awake and
-* the REF ladder has settled
+* Sequencer, clocked at 100 MHz, started once the front end is awake and
+* the REF ladder has settled. The clock starts five periods before START,
+* because every clock edge costs the analog solver a break point.
 xselftest clk rst_n start pulse test busy done pass
 + count0 count1 count2 count3 count4 count5 count6 count7 cw_selftest_cosim
-vclk clk_src 0 pulse(0 {vdd12} 5n 100p 100p 4.9n 10n)
+vclk clk_src 0 pulse(0 {vdd12} 650n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd12})
 rrst rst_src rst_n 100
@@ -25,11 +26,13 @@ rstart start_src start 100
 vpd pd_src 0 pwl(0 0 20n {vdd12} 60n {vdd12} 60.1n 0)
 rpd pd_src pd 100
 
-.options interp
 .control
 set num_threads=1
 save cat xdut.ref test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
-tran 20p 1170n
+tran 20p 1170n 0 0.2n
 write top.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

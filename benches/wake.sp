@@ -17,11 +17,13 @@ rtest test_src test 100
 * a trigger every 10 ns after the second release
 vtrig trig 0 pulse(0 1 455n 20p 20p 50p 10n)
 
-.options interp
 .control
 set num_threads=1
 save nointernals
-tran 20p 700n
+tran 20p 700n 0 0.2n
 write wake.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

@@ -185,7 +185,7 @@ def main(argv=None):
         print(f"datasheet_tables: {error}", file=sys.stderr, flush=True)
         return 1
 
-    arguments.out.write_text(render(lines, source, arguments.label))
+    arguments.out.write_text(render(lines, "the spec/values.csv of the run", arguments.label))
     empty = sum(line["least"] == "no value" for line in lines)
     print(f"wrote {arguments.out}: {len(lines)} rows, {empty} without a value", flush=True)
     return 0

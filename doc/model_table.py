@@ -109,7 +109,7 @@ def main(argv=None):
     except (ModelTableError, datasheet_tables.TableError) as error:
         print(f"model_table: {error}", file=sys.stderr, flush=True)
         return 1
-    arguments.out.write_text(render(found, arguments.run / "spec", arguments.label))
+    arguments.out.write_text(render(found, "the spec/model and spec/threshold records of the run", arguments.label))
     print(f"wrote {arguments.out}: {len(found)} corners", flush=True)
     return 0
 

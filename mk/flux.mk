@@ -7,4 +7,4 @@ FLUX_JOBS ?= 5
 .PHONY: flux
 
 flux: build
-	python3 flux/run_flux.py --cycle $(CYCLE) --jobs $(FLUX_JOBS)
+	$(PYTHON) flux/run_flux.py --cycle $(CYCLE) --jobs $(FLUX_JOBS)

@@ -9,5 +9,5 @@ model-tt: build
 
 # write through a temporary file so that a failed read leaves the include intact
 timing:
-	python3 -m model.timing $(MODEL_RECORD) > tb/cw_frontend_timing.svh.new
+	$(PYTHON) -m model.timing $(MODEL_RECORD) > tb/cw_frontend_timing.svh.new
 	mv tb/cw_frontend_timing.svh.new tb/cw_frontend_timing.svh

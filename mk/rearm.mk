@@ -2,4 +2,4 @@
 .PHONY: rearm-sweep
 
 rearm-sweep: build
-	python3 benches/rearm_sweep.py
+	$(PYTHON) benches/rearm_sweep.py

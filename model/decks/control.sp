@@ -37,7 +37,7 @@ cdetb detb 0 60f
 
 .control
 set num_threads=1
-tran 10p 320n 0 50p
+tran 10p 320n 0 0.2n
 let half = v(vdd33)[length(v(vdd33)) - 1] / 2
 meas tran armed_v find v(arm) at=299n
 if armed_v lt half
@@ -60,5 +60,8 @@ if arm_s gt rearm_s
 end
 let return_ns = (rearm_s - detb_rise_s) * 1e9
 print qg_ns holdoff_ns release_ns return_ns
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end

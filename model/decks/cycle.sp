@@ -17,7 +17,10 @@ vtrig trig 0 pwl(0 0 600n 0 600.02n 1 600.07n 1 600.09n 0)
 .control
 set num_threads=1
 save nointernals
-tran 10p 625n 0 50p
+tran 10p 625n 0 0.2n
 write cycle.raw
+
+* analysis CPU time, read into the README's bench table
+rusage time
 .endc
 .end
