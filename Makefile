@@ -66,7 +66,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 # main job: the whole front end counting eight injections at tt
 main: build
 	@echo "== top bench at tt: the whole front end and the sequencer counting eight injections"
-	@echo "   one ngspice run, about $(TOP_MINUTES) minutes on one core; the figures follow when it ends"
+	@echo "   one ngspice run of about 8 minutes on one core; its figures follow when it ends"
 	signoff sim $(CONFIG) top --corner tt
 
 # CI: unit tests, then every configuration whole
