@@ -75,9 +75,12 @@ test: build pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The sampler keeps the CPU time of every ngspice run for the README's bench table.
 signoff: build
 	@echo "== pending"; cat signoff/pending
-	@status=0; for config in signoff/*.toml; do \
+	@$(PYTHON) doc/cpu_sampler.py build/cpu_samples.csv & sampler=$$!; \
+	trap 'kill $$sampler 2>/dev/null; wait $$sampler' EXIT; \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -52,8 +52,5 @@ meas tran cross when v(sense)=ref_dc fall=1
 meas tran trip when v(detb)=half fall=1
 let delay_ns = (trip - cross) * 1e9
 print delay_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -63,8 +63,5 @@ end
 let vce_sense_max_v = vecmax(vce_sense)
 print vce_max_v
 print vce_sense_max_v
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -36,8 +36,5 @@ let undershoot_mv = -below
 let overshoot_mv = above
 print undershoot_mv
 print overshoot_mv
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

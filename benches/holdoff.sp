@@ -33,8 +33,5 @@ let timeout_ns = timeout_s * 1e9
 print holdoff_ns
 print timeout_ns
 print nbias_v
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

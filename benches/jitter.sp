@@ -69,9 +69,6 @@ meas tran slope_decision find decision_slope at=decision_cross
 
 let jitter_ps = $noise_value / abs(slope_decision) * 1e12
 print jitter_ps
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 
 .end

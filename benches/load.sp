@@ -61,8 +61,5 @@ if abs(check_pf - 0.5) < 0.005
 else
   echo "check circuit reads the wrong capacitance, no load figure"
 end
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -26,8 +26,5 @@ set num_threads=1
 save nointernals
 tran 50p 1100n 0 0.5n
 write powerup.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -20,8 +20,5 @@ set num_threads=1
 save nointernals
 tran 50p 600n 0 0.5n
 write powerup_awake.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -39,8 +39,5 @@ set num_threads=1
 save nointernals
 tran 10p 1370n 0 0.2n
 write quench.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

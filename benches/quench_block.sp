@@ -21,8 +21,5 @@ meas tran high when v(cat)=level_high fall=1
 meas tran low when v(cat)=level_low fall=1
 let fall_ns = (low - high) * 1e9
 print fall_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

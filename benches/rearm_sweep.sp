@@ -25,8 +25,5 @@ set num_threads=1
 save nointernals
 tran 10p 230n
 write rearm_sweep.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -34,8 +34,5 @@ meas tran start when v(rg)=rg_half fall=1
 meas tran done when v(cat)=cat_high rise=1
 let rise_ns = (done - start) * 1e9
 print rise_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

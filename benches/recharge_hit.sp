@@ -43,8 +43,5 @@ set num_threads=1
 save nointernals
 tran 10p 290n 0 0.2n
 write recharge_hit.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

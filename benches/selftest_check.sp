@@ -48,8 +48,5 @@ meas tran done_level find v(done) at=690n
 meas tran pass_level find v(pass) at=690n
 let counted = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half) + 64 * (bit6 gt half) + 128 * (bit7 gt half)
 print counted
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -33,8 +33,5 @@ set wr_singlescale
 set wr_vecnames
 tran 10p 760n 0 0.2n
 wrdata settle.txt v(cat) v(sense) v(ref) v(rch) v(qg)
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -139,9 +139,6 @@ print cat_rest
 print cat_low_v
 print offset_mv
 print vce_max_v
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 
 .end

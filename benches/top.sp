@@ -31,8 +31,5 @@ set num_threads=1
 save cat xdut.ref test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
 tran 20p 1170n 0 0.2n
 write top.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -22,8 +22,5 @@ set num_threads=1
 save nointernals
 tran 20p 700n 0 0.2n
 write wake.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

@@ -50,8 +50,5 @@ print cat_rest_v keeper_drop_mv ref_v sense_v vmid_v kg_v
 ac lin 1 50meg 50meg
 let ip_pf = imag(1 / v(cat)) / (2 * pi * 50e6) * 1e12
 print ip_pf
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

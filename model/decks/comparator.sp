@@ -54,8 +54,5 @@ meas tran rise_trip when v(detb)=half rise=1
 let fall_ns = (fall_trip - fall_cross) * 1e9
 let rise_ns = (rise_trip - rise_cross) * 1e9
 print fall_ns rise_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

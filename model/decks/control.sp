@@ -60,8 +60,5 @@ if arm_s gt rearm_s
 end
 let return_ns = (rearm_s - detb_rise_s) * 1e9
 print qg_ns holdoff_ns release_ns return_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

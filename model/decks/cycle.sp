@@ -19,8 +19,5 @@ set num_threads=1
 save nointernals
 tran 10p 625n 0 0.2n
 write cycle.raw
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

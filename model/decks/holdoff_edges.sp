@@ -37,8 +37,5 @@ let output_ns = (end_s - trip_s) * 1e9
 let whole_ns = (end_s - qg_s) * 1e9
 let timeout_ns = (tout_s - rch_s) * 1e9
 print input_ns output_ns whole_ns timeout_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

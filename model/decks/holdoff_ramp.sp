@@ -31,8 +31,5 @@ wrdata holdoff_ramp.txt ramp_v ramp_current trip
 * Each level needs its own lines, since a vector made before an analysis is
 * out of reach in the plot that the analysis makes.
 @levels@
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end

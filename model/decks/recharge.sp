@@ -41,8 +41,5 @@ let gate_ns = (rg_s - rch_s) * 1e9
 let stack_ma = stack_avg * 1e3
 let reach_ns = (reach_s - rg_s) * 1e9
 print gate_ns stack_ma reach_ns
-
-* analysis CPU time, read into the README's bench table
-rusage time
 .endc
 .end
