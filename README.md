@@ -71,7 +71,7 @@ That run took 4466 s and ended with SIGNOFF OPEN for the whole front end, cw_div
 
 ## Commands
 
-You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Verilog, Yosys and OpenROAD for the flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module (Debian's `python3-venv`), `$PYTHON_EXE` with the klayout module, and `signoff`, the project's sign-off command. Both `make` and `make test` first install the pinned packages of `requirements.txt` into a virtual environment under `build/venv` and run every Python step from it, because Debian's own Python refuses a `pip install` outside one. `.ci/run` installs `python3-venv` where it is missing.
+You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Verilog 13, which must come before any older Icarus so that its compiled sequencer matches the VVP runtime that ngspice loads, Yosys and OpenROAD for the flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module (Debian's `python3-venv`), `$PYTHON_EXE` with the klayout module, and `signoff`, the project's sign-off command. Both `make` and `make test` first install the pinned packages of `requirements.txt` into a virtual environment under `build/venv` and run every Python step from it, because Debian's own Python refuses a `pip install` outside one. `.ci/run` installs `python3-venv` where it is missing.
 
 | Command | What it does |
 |---|---|
