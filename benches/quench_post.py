@@ -178,12 +178,7 @@ def figures(waves, found):
     result["late_rearmed"] = float(rearmed is not None and recharged)
 
     # device voltages while counting
-    mos, npn, count = stress.worst_stress(waves, found, start=regular[0] - 5e-9)
-    if count["mos"] == 0 or count["npn"] == 0:
-        raise MeasureError(f"found {count['mos']} MOS and {count['npn']} npn devices")
-    result["vce_max_v"] = npn[0]
-    result["hv_max_v"] = mos[0]
-    print(f"largest npn VCE in {npn[1]}, largest hv MOS voltage in {mos[1]}", flush=True)
+    result.update(stress.report(stress.device_stress(waves, found, start=regular[0] - 5e-9)))
     return result
 
 

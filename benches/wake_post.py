@@ -48,18 +48,14 @@ def figures(waves, found):
             false_pulses += 1
         previous = edge
 
-    mos, npn, count = stress.worst_stress(waves, found)
-    if count["npn"] == 0:
-        raise MeasureError("no npn devices found")
-    print(f"largest npn VCE in {npn[1]}", flush=True)
+    stress_figures = stress.report(stress.device_stress(waves, found))
     return {
         "ipd_ua": sleep_ua,
         **rails,
         "ivrec_sleep_ua": recharge_ua,
         "wake_ns": (awake[0] - release) * 1e9,
         "false_pulses": float(false_pulses),
-        "vce_max_v": npn[0],
-        "hv_max_v": mos[0],
+        **stress_figures,
     }
 
 

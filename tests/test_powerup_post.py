@@ -21,5 +21,9 @@ def test_known_answers_and_missing_devices():
     result = powerup_post.figures(waves, found)
     assert result["hv_max_v"] == pytest.approx(4.0)
     assert result["vce_max_v"] == pytest.approx(1.2)
+    assert result["junction_max_v"] == pytest.approx(1.7)
+    assert result["veb_max_v"] == pytest.approx(0.5)
+    assert result["vcb_max_v"] == pytest.approx(1.7)
+    assert result["gate_bulk_max_v"] == 0.0
     with pytest.raises(MeasureError):
         powerup_post.figures(waves, found[:1])

@@ -78,6 +78,7 @@ def test_known_answers():
     assert result["power_mw"] == pytest.approx(11.6, rel=1e-3)
     assert result["vce_max_v"] == pytest.approx(1.1)
     assert result["hv_max_v"] == pytest.approx(3.0)
+    assert set(result) >= {"junction_max_v", "gate_bulk_max_v", "veb_max_v", "vcb_max_v"}
     assert result["late_quenches"] == 1
     assert result["late_rearmed"] == 1
     assert result["qg_sets_most"] == 1 and result["qg_sets_least"] == 1

@@ -30,7 +30,7 @@ def bench(first_pulse=250.0, stray_pulse=None, sleep_amps=(2e-6, 1e-6), extra=()
     return waves
 
 
-FOUND = [("xq", "npn13g2", ["col", "b", "emi", "0"])]
+FOUND = [("xq", "npn13g2", ["col", "b", "emi", "0"]), ("xm", "sg13_hv_nmos", ["col", "b", "0", "0"])]
 
 
 def test_known_answers():
@@ -45,6 +45,8 @@ def test_known_answers():
     assert result["wake_ns"] == pytest.approx(130.0, abs=0.02)
     assert result["false_pulses"] == 0
     assert result["vce_max_v"] == pytest.approx(1.3)
+    assert result["junction_max_v"] == pytest.approx(1.3)
+    assert result["veb_max_v"] == 0.0
 
 
 def test_pulse_without_avalanche_is_counted():
