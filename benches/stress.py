@@ -9,9 +9,6 @@ from spicelib import RawRead
 
 from measure import MeasureError
 
-MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-NPN_MODELS = ("npn13g2",)
-
 # terminal order that this module reads, checked against the kit's cards
 TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
@@ -179,15 +176,15 @@ def substrate(found):
     return nodes.pop()
 
 
-def terms(model, volts, bulk):
-    """(figure, terminal pair, voltage) of one device."""
+def rated_voltages(model, volts, sub):
+    """(figure, terminal pair, voltage) of one device, sub being the substrate."""
     if model == "npn13g2":
-        collector, base, emitter, sub = volts
+        collector, base, emitter, device_sub = volts
         return [
             ("vce_max_v", "collector to emitter", collector - emitter),
             ("veb_max_v", "emitter to base", emitter - base),
             ("vcb_max_v", "collector to base", collector - base),
-            ("junction_max_v", "collector to substrate", collector - sub),
+            ("junction_max_v", "collector to substrate", collector - device_sub),
         ]
     drain, gate, source, well = volts
     result = [
@@ -207,7 +204,7 @@ def terms(model, volts, bulk):
     return result + [
         ("junction_max_v", "well to drain", well - drain),
         ("junction_max_v", "well to source", well - source),
-        ("junction_max_v", "well to substrate", well - bulk),
+        ("junction_max_v", "well to substrate", well - sub),
         ("gate_bulk_max_v", "gate to well, accumulated", gate - well),
     ]
 
@@ -229,7 +226,7 @@ def device_stress(waves, found, start=None, stop=None):
         raise MeasureError("no points in the stress window")
     counts = {"mos": 0, "npn": 0}
     for _, model, _ in found:
-        counts["npn" if model in NPN_MODELS else "mos"] += 1
+        counts["npn" if model == "npn13g2" else "mos"] += 1
     if counts["mos"] == 0 or counts["npn"] == 0:
         raise MeasureError(f"found {counts['mos']} MOS and {counts['npn']} npn devices")
     sub = np.broadcast_to(node(waves, substrate(found)), time.shape)[keep]
@@ -237,7 +234,7 @@ def device_stress(waves, found, start=None, stop=None):
     worst["vce_max_v"] = (-np.inf, "", "")
     for name, model, terminals in found:
         volts = [np.broadcast_to(node(waves, terminal), time.shape)[keep] for terminal in terminals]
-        for figure, pair, wave in terms(model, volts, sub):
+        for figure, pair, wave in rated_voltages(model, volts, sub):
             peak = float(np.max(wave))
             if peak > worst[figure][0]:
                 worst[figure] = (peak, name, pair)
