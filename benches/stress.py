@@ -210,7 +210,7 @@ def rated_voltages(model, volts, sub):
 
 
 def device_stress(waves, found, start=None, stop=None):
-    """Worst of each rated voltage over the window: {figure: (volts, device, terminal pair)}.
+    """Worst of each rated voltage over the window: {figure: (volts, device, terminal pair, nodes)}.
 
     Junctions count their reverse bias and the npn its reverse VEB, so a
     forward-biased junction reads negative; a figure that never comes above
@@ -230,23 +230,24 @@ def device_stress(waves, found, start=None, stop=None):
     if counts["mos"] == 0 or counts["npn"] == 0:
         raise MeasureError(f"found {counts['mos']} MOS and {counts['npn']} npn devices")
     sub = np.broadcast_to(node(waves, substrate(found)), time.shape)[keep]
-    worst = {figure: (0.0, "", "") for figure in FIGURES}
-    worst["vce_max_v"] = (-np.inf, "", "")
+    worst = {figure: (0.0, "", "", []) for figure in FIGURES}
+    worst["vce_max_v"] = (-np.inf, "", "", [])
     for name, model, terminals in found:
         volts = [np.broadcast_to(node(waves, terminal), time.shape)[keep] for terminal in terminals]
         for figure, pair, wave in rated_voltages(model, volts, sub):
             peak = float(np.max(wave))
             if peak > worst[figure][0]:
-                worst[figure] = (peak, name, pair)
+                worst[figure] = (peak, name, pair, terminals)
     return worst
 
 
 def report(worst):
     """Print the device that sets each figure and return the figures."""
-    for figure, (volts, name, pair) in worst.items():
-        where = f"{name}, {pair}" if name else "no device above 0 V"
+    # Extracted devices have numbers for names, so their nodes are printed too.
+    for figure, (volts, name, pair, nodes) in worst.items():
+        where = f"{name} ({' '.join(nodes)}), {pair}" if name else "no device above 0 V"
         print(f"{figure} {volts:.4g} V: {where}", flush=True)
-    return {figure: volts for figure, (volts, _, _) in worst.items()}
+    return {figure: volts for figure, (volts, *_) in worst.items()}
 
 
 def load_run(folder, raw_name):

@@ -81,8 +81,8 @@ def test_worst_vds_and_vce(tmp_path):
     print("largest VDS and VCE of a known run")
     write_raw(tmp_path / "a.raw", waves())
     worst = stress.device_stress(stress.read_raw(tmp_path / "a.raw"), found())
-    assert worst["hv_max_v"] == (pytest.approx(4.0), "xs.xm1", "drain to source")
-    assert worst["vce_max_v"] == (pytest.approx(1.4), "xp.xq1", "collector to emitter")
+    assert worst["hv_max_v"][:3] == (pytest.approx(4.0), "xs.xm1", "drain to source")
+    assert worst["vce_max_v"][:3] == (pytest.approx(1.4), "xp.xq1", "collector to emitter")
 
 
 def test_worst_picks_either_device():
@@ -104,22 +104,22 @@ def test_vgs_counts_with_its_sign():
 def test_junctions_to_the_bulk():
     print("drain, source, well and collector junctions, reverse bias only")
     worst = measured(waves())
-    assert worst["junction_max_v"] == (pytest.approx(5.0), "xs.xm1", "drain to bulk")
+    assert worst["junction_max_v"][:3] == (pytest.approx(5.0), "xs.xm1", "drain to bulk")
 
     # the PMOS well 6 V above the substrate
     data = waves(cat_peak=2.0)
     data["nw"] = data["pg"] = np.full_like(data["time"], 6.0)
     data["up"] = np.full_like(data["time"], 5.5)
-    assert measured(data)["junction_max_v"] == (pytest.approx(6.0), "xu.xp1", "well to substrate")
+    assert measured(data)["junction_max_v"][:3] == (pytest.approx(6.0), "xu.xp1", "well to substrate")
 
     # the PMOS drain 4 V below its well
     data["up"] = np.full_like(data["time"], -1.0)
     data["nw"] = data["pg"] = np.full_like(data["time"], 3.0)
-    assert measured(data)["junction_max_v"] == (pytest.approx(4.0), "xu.xp1", "well to drain")
+    assert measured(data)["junction_max_v"][:3] == (pytest.approx(4.0), "xu.xp1", "well to drain")
 
     # the npn collector 7 V above the substrate
     data = waves(cat_peak=2.0, collector=7.0)
-    assert measured(data)["junction_max_v"] == (pytest.approx(7.0), "xp.xq1", "collector to substrate")
+    assert measured(data)["junction_max_v"][:3] == (pytest.approx(7.0), "xp.xq1", "collector to substrate")
 
 
 def test_junction_worst_in_both_orders():
@@ -152,12 +152,12 @@ def test_gate_to_bulk_only_when_accumulated():
     # PMOS gate 0.7 V above its well, NMOS gates inverted
     data = waves()
     data["pg"] = np.full_like(data["time"], 4.0)
-    assert measured(data)["gate_bulk_max_v"] == (pytest.approx(0.7), "xu.xp1", "gate to well, accumulated")
+    assert measured(data)["gate_bulk_max_v"][:3] == (pytest.approx(0.7), "xu.xp1", "gate to well, accumulated")
 
     # both channels inverted: nothing accumulated, 3.3 V of inversion is not counted
     data = waves()
     data["pg"] = np.zeros_like(data["time"])
-    assert measured(data)["gate_bulk_max_v"] == (0.0, "", "")
+    assert measured(data)["gate_bulk_max_v"][:3] == (0.0, "", "")
 
 
 def test_gate_to_bulk_worst_in_both_orders():
@@ -178,8 +178,8 @@ def test_reverse_veb_and_vcb():
     data["emi"] = np.full_like(data["time"], 0.75)
     data["xp.b"] = np.where(np.abs(data["time"] - 0.5e-9) < 0.05e-9, -0.25, 1.5)
     worst = measured(data)
-    assert worst["veb_max_v"] == (pytest.approx(1.0), "xp.xq1", "emitter to base")
-    assert worst["vcb_max_v"] == (pytest.approx(1.85), "xp.xq1", "collector to base")
+    assert worst["veb_max_v"][:3] == (pytest.approx(1.0), "xp.xq1", "emitter to base")
+    assert worst["vcb_max_v"][:3] == (pytest.approx(1.85), "xp.xq1", "collector to base")
 
     # a forward-biased emitter reads 0
     data["xp.b"] = np.full_like(data["time"], 1.5)
@@ -227,7 +227,7 @@ def test_report_names_the_device(capsys):
     print("printed figures with their devices")
     figures = stress.report(measured(waves()))
     out = capsys.readouterr().out
-    assert "junction_max_v 5 V: xs.xm1, drain to bulk" in out
+    assert "junction_max_v 5 V: xs.xm1 (cat g xs.mid 0), drain to bulk" in out
     assert figures["junction_max_v"] == pytest.approx(5.0)
     assert set(figures) == set(stress.FIGURES)
 
