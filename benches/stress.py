@@ -95,6 +95,8 @@ def read_netlist(texts):
                 current = None
             elif head[0] == "x":
                 (current[1] if current else top).append(words)
+            elif head[0] in "mqdjz":
+                raise MeasureError(f"{words[0]}: a semiconductor outside the kit's subcircuits cannot be rated")
     return subckts, top
 
 

@@ -284,6 +284,10 @@ def test_unreadable_terminals_fail():
         stress.devices(*stress.read_netlist(["xd a b dantenna\n"]))
     with pytest.raises(MeasureError, match="nodes"):
         stress.devices(*stress.read_netlist(["xlonely\n"]))
+    with pytest.raises(MeasureError, match="semiconductor"):
+        stress.read_netlist([CELLS, "q1 c b e npn_model\n"])
+    with pytest.raises(MeasureError, match="semiconductor"):
+        stress.read_netlist([".subckt cell a b\nd1 a b diode_model\n.ends\n"])
 
 
 def test_port_count_mismatch_fails():
