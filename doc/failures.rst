@@ -145,7 +145,7 @@ The missing-bleed fault passed the DC threshold bench
    In a DC sweep the starved collector settles at a VCE of 1.37 V at ff_cold, so the planted missing-bleed fault is aimed at the quench bench's VCE row, which read 1.54 V at tt with it while the comparator was simulated from its schematic. With the comparator extracted the fault gives 1.41 V at tt and 1.51 V at ff_cold (single quench runs of the patched copy), so it is now caught at ff_cold only, and the patch takes the bleeds out of the layout as well.
 
 A SENSE clamp on NBIAS moved the threshold while counting
-   While CAT is quenched the sense npn array is reverse-biased from emitter to base by 0.950 V at tt, 0.997 V at ss_hot, 0.998 V at ff_hot and 0.901 V at ff_cold, against the kit's minimum BVEBO of 1.0 V, because the divider's high-frequency ratio sits above its DC ratio and the CAT fall takes SENSE to -0.18 V (tt) and -0.25 V (ss_hot), where it stays for the 6 ns of the hold-off (quench bench, four blocks extracted). A clamp was drawn in cw_comparator: an hv NMOS of four 1 um fingers, 1 um long, from VDD33 to SENSE with its gate on NBIAS, off at rest and at the bias current density with SENSE at 0 V. It kept cw_comparator DRC clean and LVS matched and left the block delay at 0.533 ns (ss_cold, 0.5327 ns without it), but it failed in both benches that judge the sense ladder's state.
+   While CAT is quenched the sense npn array is reverse-biased from emitter to base by 0.950 V at tt, 0.899 V at ss_cold, 0.997 V at ss_hot, 0.998 V at ff_hot and 0.901 V at ff_cold, against the kit's minimum BVEBO of 1.0 V, because the divider's high-frequency ratio sits above its DC ratio and the CAT fall takes SENSE to -0.18 V (tt) and -0.25 V (ss_hot), where it stays for the 6 ns of the hold-off (quench bench, four blocks extracted). A clamp was drawn in cw_comparator: an hv NMOS of four 1 um fingers, 1 um long, from VDD33 to SENSE with its gate on NBIAS, off at rest and at the bias current density with SENSE at 0 V. It kept cw_comparator DRC clean and LVS matched and left the block delay at 0.533 ns (ss_cold, 0.5327 ns without it), but it failed in both benches that judge the sense ladder's state.
 
    In the settle bench it holds SENSE at 0.17 V while CAT rests at 0 V, so the overshoot after the recharge rose from 764 mV to 1221 mV at ss_cold. In the quench bench at ss_hot it lifted SENSE to +0.08 V by the end of the hold-off, and SENSE was still 74 mV higher when the next avalanche came 25 ns later, so the threshold distance for avalanches 25 ns apart rose from 103 to 116 mV to 307 to 341 mV and the reaction from 0.70 to 0.85 ns, while the reverse VEB fell only to 0.922 V (single runs, blocks extracted). The charge that any clamp puts into SENSE stays in the sense ladder, whose slow mode of about 14 ns still holds 28% of it at the next avalanche. An ideal clamp that held SENSE at the -0.15 V that 0.9 V needs at ss_hot would, by the lift it needs, still put in about a fifth of this charge, which is more than the 14 mV left to distance_count_high at ss_hot allows. A MOS clamp also changes its current by at most a decade for every 70 to 85 mV, so one that supplies tens of microamps at -0.15 V still conducts enough at 0 V to move the settle bench. At ff_hot SENSE dips only to -0.07 V, but the emitters sit at 0.93 V (REF less a hot VBE), so the reverse VEB is 0.998 V there and would still be 0.93 V with SENSE held at 0 V (quench bench, blocks extracted). The clamp was dropped. The reverse VEB has to come down in the divider, where both the high-frequency excess and the level of SENSE and REF are set.
 
