@@ -85,6 +85,8 @@ You need the machine's EDA tools on PATH (ngspice 45, xschem, Magic, Icarus Veri
 | `make timing` | Writes `tb/cw_frontend_timing.svh`, the sequencer bench's dead time, PULSE width and shortest PULSE delay, from the model bench record of `make model-tt`. |
 | `make flux` | Runs the whole front end under seeded Poisson photon trains at tt and writes `doc/flux.rst` and `doc/flux.csv` with the model's count for the same photons (outside CI). |
 
+The post scripts read ngspice's binary raw files through spicelib 1.6.4 (`benches/stress.py`). It loads every trace at once (`traces_to_read="*"`), because each lazily loaded trace re-reads the whole file and took about 120 MB. spicelib raises on a cut-short binary section, but it reads a non-finite value, a file with no variables and a header with no binary section without complaint, so `read_raw` checks those itself.
+
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
 `.ci/run` on a clean clone of commit 596e245 ran for 4466 s on this 8-core machine and ended SIGNOFF OPEN, about two and a half times the 30-minute aim. The whole front end's rows took 3164 s, its four planted faults 1224 s, and the four block configurations under a minute together. The 200 threshold runs took about 14 s of CPU each in a single-bench run of the same bench; the time of each other bench was not broken out. `make flux` took 836 to 2288 s a rate with five runs at a time (doc/flux.rst), and `make model-tt` about 5 minutes.
