@@ -15,6 +15,13 @@ SOURCES = ("xsupply.vsource_rec", "xsupply.vsource_33", "xsupply.vsource_12")
 SOURCE_NODES = ("xsupply.rec_src", "xsupply.vdd33_src", "xsupply.vdd12_src")
 LATE_GAP = 20e-9
 REARM_HOLD = 1e-9
+CASCODE_SOURCE = "xdut.xrecharge.rm"
+VMID = "xdut.vmid"
+
+# VMID approaches its level while counting geometrically, with about 0.83 of
+# each step still to come a period later (25 ns against the ladder's 130 ns),
+# so a last step of 2 mV leaves under 10 mV, which the cascode VDS follows.
+VMID_STEP_MAX = 2e-3
 
 
 def branch(waves, source):
@@ -128,6 +135,29 @@ def ready_figures(time, waves, first):
     }
 
 
+def cascode_vds_max_v(time, waves, start):
+    """Largest |VDS| of the recharge cascode, between its source RM and CAT, from `start` on."""
+    if CASCODE_SOURCE not in waves:
+        raise MeasureError(f"node {CASCODE_SOURCE} is not in the raw file")
+    return measure.maximum(time, np.abs(waves[CASCODE_SOURCE] - waves["cat"]), start)
+
+
+def vmid_figures(time, waves, regular):
+    """VMID at the RCH rise of each regular avalanche; fail unless the last two agree within VMID_STEP_MAX."""
+    if VMID not in waves:
+        raise MeasureError(f"node {VMID} is not in the raw file")
+    bounds = regular[1:] + [float(time[-1])]
+    levels = []
+    for trigger, until in zip(regular, bounds):
+        half = measure.value_at(time, waves["vdd33"], trigger) / 2
+        rise = measure.crossing(time, waves["xdut.rch"], half, "rise", after=trigger, before=until)
+        levels.append(measure.value_at(time, waves[VMID], rise))
+    step = levels[-1] - levels[-2]
+    if abs(step) > VMID_STEP_MAX:
+        raise MeasureError(f"VMID still moves {step * 1e3:.2f} mV from one recharge to the next, not settled")
+    return {"vmid_climb_mv": (levels[-1] - levels[0]) * 1e3, "vmid_step_mv": step * 1e3}
+
+
 def power_mw(time, waves, start, stop):
     total = 0.0
     for source, node in zip(SOURCES, SOURCE_NODES):
@@ -162,6 +192,10 @@ def figures(waves, found):
     # power over whole periods of the regular train
     period = regular[1] - regular[0]
     result["power_mw"] = power_mw(time, waves, regular[0], regular[0] + (len(regular) - 1) * period)
+
+    # recharge cascode and its gate over the train
+    result.update(vmid_figures(time, waves, regular))
+    result["cascode_vds_max_v"] = cascode_vds_max_v(time, waves, regular[0] - 5e-9)
 
     # late hit: it must strike during the recharge, be quenched and end armed
     hit = late[0]

@@ -17,12 +17,13 @@ def pieces(time, points):
 
 
 def bench(deads=(10.0, 11.0, 10.0), late=True, currents=(1e-3, 2e-3, 0.0), requench=False,
-          recharged=(5.0, 5.0, 5.0), ref_tau=20.0):
+          recharged=(5.0, 5.0, 5.0), ref_tau=20.0, cascode=(3.1, 3.4, 3.2), vmid=(1.80, 1.83, 1.831)):
     """Three avalanches 25 ns apart after a rest at 4.99 V, the last one hit again in its recharge."""
     time = np.arange(0, 480, 0.002) * NS
     threshold = (4.99 - 0.1) / 3
     trig, cat, qg, arm, rch, build = [(0, 0)], [(0, 0), (90, 0), (100, 4.99)], [(0, 0)], [(0, 0), (99, 0), (100, 3.3)], [(0, 0)], [(0, 0)]
     detb = [(0, 3.3)]
+    bump, middle = [(0, 0)], [(0, vmid[0])]
     for index, (start, dead, level) in enumerate(zip(STARTS, deads, recharged)):
         rest = 4.99 if index == 0 else recharged[index - 1]
         trig += [(start, 0), (start + 0.02, 1), (start + 0.07, 1), (start + 0.09, 0)]
@@ -34,6 +35,8 @@ def bench(deads=(10.0, 11.0, 10.0), late=True, currents=(1e-3, 2e-3, 0.0), reque
         rch += [(start + 6.49, 0), (start + 6.51, 3.3), (start + 8.49, 3.3), (start + 8.51, 0)]
         detb += [(start + 0.79, 3.3), (start + 0.81, 0), (start + 7.89, 0), (start + 7.91, 3.3)]
         build += [(start, 0), (start + 0.2, 1), (start + 1.5, 1), (start + 1.6, 0)]
+        bump += [(start + 6.5, 0), (start + 6.9, cascode[index]), (start + 7.5, 0)]
+        middle += [(start + 6.0, middle[-1][1]), (start + 6.1, vmid[index])]
     if late:
         hit = STARTS[-1] + 7.3
         trig += [(hit, 0), (hit + 0.02, 1), (hit + 0.07, 1), (hit + 0.09, 0)]
@@ -60,6 +63,8 @@ def bench(deads=(10.0, 11.0, 10.0), late=True, currents=(1e-3, 2e-3, 0.0), reque
         "g": np.zeros_like(time),
     }
     waves["xdut.sense"] = waves["cat"] / 3
+    waves["xdut.xrecharge.rm"] = waves["cat"] + pieces(time, bump)
+    waves["xdut.vmid"] = pieces(time, middle)
     for source, node, volts, amps in zip(quench_post.SOURCES, quench_post.SOURCE_NODES, (5.0, 3.3, 1.2), currents):
         waves[node] = np.full_like(time, volts)
         waves[f"i(v.{source})"] = np.full_like(time, -amps)
@@ -82,6 +87,9 @@ def test_known_answers():
     assert result["late_rearmed"] == 1
     assert result["qg_sets_most"] == 1 and result["qg_sets_least"] == 1
     assert result["rest_drop_mv"] == pytest.approx(10.0, abs=0.1)
+    assert result["cascode_vds_max_v"] == pytest.approx(3.4, abs=0.005)
+    assert result["vmid_climb_mv"] == pytest.approx(31.0, abs=0.05)
+    assert result["vmid_step_mv"] == pytest.approx(1.0, abs=0.05)
     # 5 V over 1 kOhm while the CAT ramp falls: 5 mA for 0.5 ns plus the ramp's half
     assert result["charge_pc"] > 2.0 and result["charge_pc"] < 5.0
 
@@ -145,3 +153,29 @@ def test_missing_late_hit_or_node_fails():
 def test_power_sign():
     print("power from VREC alone")
     assert quench_post.figures(bench(currents=(2e-3, 0.0, 0.0)), FOUND)["power_mw"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_cascode_vds_worst_in_either_order_and_sign():
+    print("largest cascode VDS, both orders, and CAT above RM")
+    for peaks, worst in (((3.1, 3.7, 3.2), 3.7), ((3.7, 3.1, 3.2), 3.7), ((3.1, 3.2, 3.7), 3.7)):
+        assert quench_post.figures(bench(cascode=peaks), FOUND)["cascode_vds_max_v"] == pytest.approx(worst, abs=0.005)
+    assert quench_post.figures(bench(cascode=(3.1, -3.8, 3.2)), FOUND)["cascode_vds_max_v"] == pytest.approx(3.8, abs=0.005)
+
+
+def test_vmid_not_settled_fails():
+    print("VMID still climbing or falling at the last recharge")
+    result = quench_post.figures(bench(vmid=(1.80, 1.85, 1.8515)), FOUND)
+    assert result["vmid_step_mv"] == pytest.approx(1.5, abs=0.05)
+    assert result["vmid_climb_mv"] == pytest.approx(51.5, abs=0.05)
+    for levels in ((1.80, 1.85, 1.855), (1.80, 1.85, 1.845)):
+        with pytest.raises(MeasureError, match="VMID still moves"):
+            quench_post.figures(bench(vmid=levels), FOUND)
+
+
+def test_missing_cascode_or_vmid_node_fails():
+    print("raw file without the cascode source or VMID")
+    for name in ("xdut.xrecharge.rm", "xdut.vmid"):
+        waves = bench()
+        del waves[name]
+        with pytest.raises(MeasureError, match=name):
+            quench_post.figures(waves, FOUND)
