@@ -115,10 +115,10 @@ C {devices/lab_pin.sym} 400 660 0 0 {name=l66 lab=RYB}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l67 lab=VREC}
 C {devices/lab_pin.sym} 440 660 0 1 {name=l68 lab=VREC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MN9 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 910 620 0 0 0.15 0.15 {}
+T {latch hold at VLOW, 6 um: a faster RY fall hurries RYB and the RG finish, which raises the recharge cascode VDS} 910 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l69 lab=RY}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l70 lab=RYB}
-C {devices/lab_pin.sym} 860 690 0 1 {name=l71 lab=VMID}
+C {devices/lab_pin.sym} 860 690 0 1 {name=l71 lab=VLOW}
 C {devices/lab_pin.sym} 860 660 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 660 0 0 {name=MP10 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {clamp: low level stops at VMID plus a threshold} 1330 620 0 0 0.15 0.15 {}
@@ -150,11 +150,11 @@ C {devices/lab_pin.sym} 860 910 0 1 {name=l89 lab=RYB}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l90 lab=RY}
 C {devices/lab_pin.sym} 860 850 0 1 {name=l91 lab=VREC}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l92 lab=VREC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 880 0 0 {name=MN13 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 1330 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 880 0 0 {name=MN13 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch hold at VLOW, 2 um: RYB is back at VLOW within a short cycle, so the RG finish after a recharge-struck avalanche comes no earlier than after a regular one} 1330 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l93 lab=RYB}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l94 lab=RY}
-C {devices/lab_pin.sym} 1280 910 0 1 {name=l95 lab=VMID}
+C {devices/lab_pin.sym} 1280 910 0 1 {name=l95 lab=VLOW}
 C {devices/lab_pin.sym} 1280 880 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 880 0 0 {name=MP12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {clamp: low level stops at VMID plus a threshold} 1750 840 0 0 0.15 0.15 {}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1240 1320 0 0 {name=l130 lab=RCH}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l131 lab=RGW_FOOT}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 420 1540 0 0 {name=R1 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {default off without VDD33, 900 kOhm, 3 uA into VMID} 490 1500 0 0 0.15 0.15 {}
+T {default off without VDD33, 900 kOhm, 3 uA into VLOW} 490 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1510 0 1 {name=l141 lab=VREC}
 C {devices/lab_pin.sym} 420 1570 0 1 {name=l142 lab=RG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1540 0 0 {name=MP15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -349,10 +349,10 @@ C {devices/lab_pin.sym} 1240 2420 0 0 {name=l228 lab=KG}
 C {devices/lab_pin.sym} 1280 2390 0 1 {name=l229 lab=VREC}
 C {devices/lab_pin.sym} 1280 2420 0 1 {name=l230 lab=VREC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2420 0 0 {name=MN32 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch hold at VMID, long so that it leaks little into VMID with its gate at VMID plus a threshold} 1750 2380 0 0 0.15 0.15 {}
+T {latch hold at VLOW, long so that it leaks little with its gate at VMID plus a threshold} 1750 2380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 2390 0 1 {name=l231 lab=KGB}
 C {devices/lab_pin.sym} 1660 2420 0 0 {name=l232 lab=KG}
-C {devices/lab_pin.sym} 1700 2450 0 1 {name=l233 lab=VMID}
+C {devices/lab_pin.sym} 1700 2450 0 1 {name=l233 lab=VLOW}
 C {devices/lab_pin.sym} 1700 2420 0 1 {name=l234 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2640 0 0 {name=MP26 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {clamp: low level stops at VMID plus a threshold} 70 2600 0 0 0.15 0.15 {}
@@ -391,31 +391,31 @@ T {default off without VDD33, 900 kOhm, 3 uA into VMID} 490 2820 0 0 0.15 0.15 {
 C {devices/lab_pin.sym} 420 2830 0 1 {name=l255 lab=VREC}
 C {devices/lab_pin.sym} 420 2890 0 1 {name=l256 lab=KG}
 C {sg13g2_pr/rhigh.sym} 840 2860 0 0 {name=R3 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 910 2820 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 910 2820 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 840 2830 0 1 {name=l257 lab=VREC}
 C {devices/lab_pin.sym} 840 2890 0 1 {name=l258 lab=VL1}
 C {sg13g2_pr/rhigh.sym} 1260 2860 0 0 {name=R4 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 1330 2820 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 1330 2820 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 2830 0 1 {name=l259 lab=VL1}
 C {devices/lab_pin.sym} 1260 2890 0 1 {name=l260 lab=VL2}
 C {sg13g2_pr/rhigh.sym} 1680 2860 0 0 {name=R5 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 1750 2820 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 1750 2820 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 2830 0 1 {name=l261 lab=VL2}
 C {devices/lab_pin.sym} 1680 2890 0 1 {name=l262 lab=VL3}
 C {sg13g2_pr/rhigh.sym} 0 3080 0 0 {name=R6 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 70 3040 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 70 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 3050 0 1 {name=l263 lab=VL3}
 C {devices/lab_pin.sym} 0 3110 0 1 {name=l264 lab=VL4}
 C {sg13g2_pr/rhigh.sym} 420 3080 0 0 {name=R7 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 490 3040 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 490 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 3050 0 1 {name=l265 lab=VL4}
 C {devices/lab_pin.sym} 420 3110 0 1 {name=l266 lab=VMID}
 C {sg13g2_pr/rhigh.sym} 840 3080 0 0 {name=R8 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 910 3040 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 910 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 840 3050 0 1 {name=l267 lab=VMID}
 C {devices/lab_pin.sym} 840 3110 0 1 {name=l268 lab=VB1}
 C {sg13g2_pr/rhigh.sym} 1260 3080 0 0 {name=R9 w=1u l=2.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {VMID ladder unit, 150 uA sinks the RG charge} 1330 3040 0 0 0.15 0.15 {}
+T {VMID ladder unit, 150 uA} 1330 3040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 3050 0 1 {name=l269 lab=VB1}
 C {devices/lab_pin.sym} 1260 3110 0 1 {name=l270 lab=VB2}
 C {sg13g2_pr/rhigh.sym} 1680 3080 0 0 {name=R10 w=1u l=1.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -469,11 +469,11 @@ C {devices/lab_pin.sym} 1260 3770 0 1 {name=l294 lab=VL3}
 C {sg13g2_pr/cap_cmim.sym} 1680 3740 0 0 {name=C17 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 3710 0 1 {name=l293b lab=VL3}
 C {devices/lab_pin.sym} 1680 3770 0 1 {name=l294b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN20 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {RG finish to VMID: switch at VREC-VMID, 3.35 V or less} 70 1500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MN20 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {RG finish to VLOW, 4 um: CAT leaves 0 V before RG reaches VLOW, so the recharge cascode stays under 3.6 V; switch at VREC-VLOW, 3.4 V or less} 70 1500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l137 lab=RG}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l138 lab=RYB}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l139 lab=VMID}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l139 lab=VLOW}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 3960 0 0 {name=R11 w=0.5u l=300u model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 T {PRESENCE at VREC while VDD33 is missing} 70 3920 0 0 0.15 0.15 {}
@@ -592,3 +592,51 @@ C {sg13g2_pr/cap_cmim.sym} 0 4840 0 0 {name=C16 model=cap_cmim w=20u l=20u m=1 s
 T {600 fF: holds VDD33_UP against the kicks of the gates it drives} 70 4800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 4810 0 1 {name=lC16t lab=VDD33_UP}
 C {devices/lab_pin.sym} 0 4870 0 1 {name=lC16b lab=VSS}
+T {VLOW, the low rail of the RG finish and the latch holds: a PMOS follower that sinks their charge to VSS,
+biased from a replica diode under VMID, so that VMID carries no switching charge} 2400 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 -200 0 0 {name=lvm1 lab=VMID}
+N 2400 -200 2650 -200 {lab=VMID}
+C {sg13g2_pr/cap_cmim.sym} 2480 -140 0 0 {name=C18 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF to VMID: holds the follower's
+gate through VLOW's steps} 2340 -120 0 0 0.15 0.15 {}
+N 2480 -200 2480 -170 {lab=VMID}
+N 2480 -110 2480 -80 {lab=VLOW_BIAS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -140 0 0 {name=MP38 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica diode, 1 uA: a follower VGS
+below VMID at the follower's density} 2660 -300 0 0 0.15 0.15 {}
+N 2620 -200 2620 -170 {lab=VMID}
+N 2620 -140 2650 -140 {lab=VMID}
+N 2650 -140 2650 -200 {lab=VMID}
+N 2580 -140 2580 -80 {lab=VLOW_BIAS}
+N 2620 -110 2620 -80 {lab=VLOW_BIAS}
+N 2480 -80 2800 -80 {lab=VLOW_BIAS}
+C {sg13g2_pr/rhigh.sym} 2620 0 0 0 {name=R14 w=0.5u l=400u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {1.2 MOhm: 1 uA} 2640 -10 0 0 0.15 0.15 {}
+N 2620 -80 2620 -30 {lab=VLOW_BIAS}
+N 2620 30 2620 80 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -80 0 0 {name=MP39 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower, eight replicas: idles at VMID on 8 uA,
+sinks the RG finish (1 mA for 0.7 ns) to VSS} 2880 -60 0 0 0.15 0.15 {}
+N 2840 -50 2840 80 {lab=VSS}
+N 2840 -110 2840 -140 {lab=VLOW}
+N 2840 -80 2870 -80 {lab=VLOW}
+N 2870 -80 2870 -140 {lab=VLOW}
+N 2840 -140 3200 -140 {lab=VLOW}
+C {devices/lab_pin.sym} 2940 -260 0 0 {name=lvr1 lab=VREC}
+N 2940 -260 3100 -260 {lab=VREC}
+C {sg13g2_pr/rhigh.sym} 2980 -200 0 0 {name=R15 w=0.5u l=150u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {450 kOhm: 8 uA idle} 2880 -190 0 0 0.15 0.15 {}
+N 2980 -260 2980 -230 {lab=VREC}
+N 2980 -170 2980 -140 {lab=VLOW}
+C {sg13g2_pr/cap_cmim.sym} 3100 -200 0 0 {name=C19 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+N 3100 -260 3100 -230 {lab=VREC}
+N 3100 -170 3100 -140 {lab=VLOW}
+C {sg13g2_pr/cap_cmim.sym} 3100 -50 0 0 {name=C20 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {1.9 pF to VREC and 3.0 pF to VSS: takes
+the RG finish, and follows a VREC ramp as VMID does} 3130 -30 0 0 0.15 0.15 {}
+N 3100 -140 3100 -80 {lab=VLOW}
+N 3100 -20 3100 80 {lab=VSS}
+N 2620 80 3100 80 {lab=VSS}
+C {devices/lab_pin.sym} 2620 80 0 0 {name=lvs1 lab=VSS}
+C {devices/lab_pin.sym} 3200 -140 0 1 {name=lvl1 lab=VLOW}
+C {devices/lab_wire.sym} 2720 -80 0 0 {name=lvb1 lab=VLOW_BIAS}
