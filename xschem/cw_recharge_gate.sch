@@ -593,7 +593,7 @@ T {600 fF: holds VDD33_UP against the kicks of the gates it drives} 70 4800 0 0 
 C {devices/lab_pin.sym} 0 4810 0 1 {name=lC16t lab=VDD33_UP}
 C {devices/lab_pin.sym} 0 4870 0 1 {name=lC16b lab=VSS}
 T {VLOW, the low rail of the RG finish and the latch holds: a PMOS follower that sinks their charge to VSS,
-biased from a replica diode under VMID, so that VMID carries no switching charge} 2400 -330 0 0 0.2 0.2 {}
+biased from a replica diode under VMID, so that VMID carries no switching charge} 2400 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -200 0 0 {name=lvm1 lab=VMID}
 N 2400 -200 2650 -200 {lab=VMID}
 C {sg13g2_pr/cap_cmim.sym} 2480 -140 0 0 {name=C18 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
@@ -601,9 +601,10 @@ T {0.5 pF to VMID: holds the follower's
 gate through VLOW's steps} 2340 -120 0 0 0.15 0.15 {}
 N 2480 -200 2480 -170 {lab=VMID}
 N 2480 -110 2480 -80 {lab=VLOW_BIAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -140 0 0 {name=MP38 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {replica diode, 1 uA: a follower VGS
-below VMID at the follower's density} 2660 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -140 0 0 {name=MP38 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica diode, the follower's size on 1 uA: at an eighth
+of its density it sets VLOW 0.09 V above VMID, so RYB's
+dips at the RCH edges stay within 3.6 V of VREC} 2660 -310 0 0 0.15 0.15 {}
 N 2620 -200 2620 -170 {lab=VMID}
 N 2620 -140 2650 -140 {lab=VMID}
 N 2650 -140 2650 -200 {lab=VMID}
@@ -615,8 +616,8 @@ T {1.2 MOhm: 1 uA} 2640 -10 0 0 0.15 0.15 {}
 N 2620 -80 2620 -30 {lab=VLOW_BIAS}
 N 2620 30 2620 80 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -80 0 0 {name=MP39 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower, eight replicas: idles at VMID on 8 uA,
-sinks the RG finish (1 mA for 0.7 ns) to VSS} 2880 -60 0 0 0.15 0.15 {}
+T {follower on 8 uA: sinks the RG finish
+(1 mA for 0.7 ns) to VSS} 2880 -60 0 0 0.15 0.15 {}
 N 2840 -50 2840 80 {lab=VSS}
 N 2840 -110 2840 -140 {lab=VLOW}
 N 2840 -80 2870 -80 {lab=VLOW}
