@@ -36,7 +36,9 @@ def bench(deads=(10.0, 11.0, 10.0), late=True, currents=(1e-3, 2e-3, 0.0), reque
         detb += [(start + 0.79, 3.3), (start + 0.81, 0), (start + 7.89, 0), (start + 7.91, 3.3)]
         build += [(start, 0), (start + 0.2, 1), (start + 1.5, 1), (start + 1.6, 0)]
         bump += [(start + 6.5, 0), (start + 6.9, cascode[index]), (start + 7.5, 0)]
-        middle += [(start + 6.0, middle[-1][1]), (start + 6.1, vmid[index])]
+        # VMID at the RCH rise, then pushed up by a different amount in each recharge
+        middle += [(start + 6.0, middle[-1][1]), (start + 6.1, vmid[index]), (start + 7.0, vmid[index]),
+                   (start + 7.1, vmid[index] + 0.02 * (index + 1))]
     if late:
         hit = STARTS[-1] + 7.3
         trig += [(hit, 0), (hit + 0.02, 1), (hit + 0.07, 1), (hit + 0.09, 0)]
