@@ -70,7 +70,7 @@ Injection latch kicked above VDD33
    A NOR node of cw_inject floated at VDD33 and the reset edge kicked it to 3.97 V at ff_hot (quench bench). The stack order is swapped.
 
 Recharge cascode at 3.65 V while counting
-   The NMOS that finishes RG at VMID dumped about 1.1 pC of the switch's gate charge into VMID on every recharge, and the RY, RYB and KGB holds another 0.36 pC. VMID climbed from 1.78 to 1.93 V over four avalanches 25 ns apart, and the cascode's VDS, about VMID plus its 1.93 V VSG less CAT, reached 3.50 to 3.65 V after each RCH rise and 3.81 V after the recharge-struck avalanche (quench bench, ff_cold, drawn blocks extracted). The finish and the holds now go to VLOW, a PMOS follower under a replica diode from VMID that sinks their charge to VSS, so VMID stays within 3 mV over the train.
+   The NMOS that finishes RG at VMID dumped about 1.1 pC of the switch's gate charge into VMID on every recharge, and the RY, RYB and KGB holds another 0.36 pC. VMID climbed from 1.78 to 1.93 V over four avalanches 25 ns apart, and the cascode's VDS, about VMID plus its 1.93 V VSG less CAT, reached 3.50 to 3.65 V after each RCH rise and 3.81 V after the recharge-struck avalanche (quench bench, ff_cold, drawn blocks extracted). The finish and the holds now go to VLOW, a PMOS follower under a replica diode from VMID that sinks their charge to VSS, so VMID climbs 3.5 mV or less over the train at every corner (same bench).
 
 The follower alone left the recharge-struck peak at 3.59 V
    With VLOW in place the regular peaks fell to 3.49 V, but the recharge after the recharge-struck avalanche still reached 3.59 V at ff_cold (quench bench with a 100 ps step cap, drawn blocks extracted). Its cycle is short, so RYB was still 0.5 V above its low level at the next RCH rise, the coupling edge lifted it higher than usual and the RG finish came early. The RYB hold is now 2 um long and the finishing NMOS 4 um wide, which gives 3.49 V on the regular recharges and 3.51 V on that one (quench bench, ff_cold, drawn blocks extracted).
