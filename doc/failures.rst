@@ -76,7 +76,7 @@ The follower alone left the recharge-struck peak at 3.59 V
    With VLOW in place the regular peaks fell to 3.49 V, but the recharge after the recharge-struck avalanche still reached 3.59 V at ff_cold (quench bench with a 100 ps step cap, drawn blocks extracted). Its cycle is short, so RYB was still 0.5 V above its low level at the next RCH rise, the coupling edge lifted it higher than usual and the RG finish came early. The RYB hold is now 2 um long and the finishing NMOS 4 um wide, which gives 3.49 V on the regular recharges and 3.51 V on that one (quench bench, ff_cold, drawn blocks extracted).
 
 RYB dipped 3.66 V below VREC
-   With VLOW at VMID, RYB fell 0.19 V below it at every RCH rise, where the RY edge and the Miller dip of RCH4 couple into it, so the RG pull-up and the latch PMOS saw 3.66 V from VREC to their gate at ff_hot (quench bench, drawn blocks extracted). The replica diode is now the follower's size on an eighth of its current, which sets VLOW 0.09 V above VMID, and those devices see 3.56 V or less at ff_cold and ff_hot (same bench).
+   With VLOW at VMID, RYB fell 0.19 V below it at every RCH rise, where the RY edge and the Miller dip of RCH4 couple into it, so the RG pull-up and the latch PMOS saw 3.66 V from VREC to their gate at ff_hot (quench bench, drawn blocks extracted). The replica diode is now the follower's size on an eighth of its current, which sets VLOW 0.07 to 0.09 V above VMID at rest, and those devices see 3.56 V or less at ff_cold and ff_hot (same bench).
 
 Stronger RY and RYB holds raised the cascode VDS
    Both holds at 2 um instead of 6 um let RY fall faster, RYB and the RG finish followed earlier, and the regular peaks rose from 3.49 to 3.56 V at ff_cold (quench bench with a 100 ps step cap, drawn blocks extracted). Only the RYB hold is shortened.

@@ -603,7 +603,7 @@ N 2480 -200 2480 -170 {lab=VMID}
 N 2480 -110 2480 -80 {lab=VLOW_BIAS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -140 0 0 {name=MP38 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {replica diode, the follower's size on 1 uA: at an eighth
-of its density it sets VLOW 0.09 V above VMID, so RYB's
+of its density it sets VLOW 0.07 to 0.09 V above VMID, so RYB's
 dips at the RCH edges stay within 3.6 V of VREC} 2660 -310 0 0 0.15 0.15 {}
 N 2620 -200 2620 -170 {lab=VMID}
 N 2620 -140 2650 -140 {lab=VMID}
