@@ -28,7 +28,7 @@ rpd pd_src pd 100
 
 .control
 set num_threads=1
-save cat xdut.ref test pulse start busy done pass vdd12 count0 count1 count2 count3 count4 count5 count6 count7
+save nointernals
 tran 20p 1170n 0 0.2n
 write top.raw
 .endc

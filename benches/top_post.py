@@ -10,6 +10,7 @@ import stress  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BITS = 8
+LEAD = 5e-9
 
 
 def logic(volts, rail, name):
@@ -41,10 +42,18 @@ def figures(waves):
     }
 
 
+def injection_stress(waves, found):
+    """Rated device voltages from just before the first TEST injection to the end of the run."""
+    rail = float(waves["vdd12"][-1])
+    tests = measure.crossings(waves["time"], waves["test"], rail / 2, "rise")
+    if tests.size == 0:
+        raise MeasureError("no TEST injection")
+    return stress.report(stress.device_stress(waves, found, start=float(tests[0]) - LEAD))
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'top.raw'}", flush=True)
-    for name, value in figures(stress.read_raw(folder / "top.raw")).items():
+    waves, found = stress.load_run(Path(os.environ.get("SIGNOFF_DIR", ".")), "top.raw")
+    for name, value in {**figures(waves), **injection_stress(waves, found)}.items():
         measure.emit(name, value)
 
 

@@ -56,3 +56,28 @@ def test_missing_raw_fails(tmp_path):
     write_raw(tmp_path / "top.raw", {"time": np.linspace(0, 1e-9, 3), "vdd12": np.ones(3)})
     with pytest.raises(KeyError):
         top_post.figures(top_post.stress.read_raw(tmp_path / "top.raw"))
+
+
+def test_injection_stress_starts_before_the_first_injection():
+    import test_stress
+
+    print("a 6 V spike on CAT before the first injection is left out, one after it counts", flush=True)
+    data = bench(8)
+    time = data["time"]
+    flat = np.ones_like(time)
+    data.update({name: value[0] * flat for name, value in test_stress.waves().items() if name != "time"})
+    data["cat"] = np.where(np.abs(time - 100e-9) < 1e-9, 6.0, 1.0)
+    early = top_post.injection_stress(data, test_stress.found())
+    assert early["hv_max_v"] == pytest.approx(3.3)
+    data["cat"] = np.where(np.abs(time - 450e-9) < 1e-9, 6.0, 1.0)
+    late = top_post.injection_stress(data, test_stress.found())
+    assert late["hv_max_v"] == pytest.approx(5.0)
+
+
+def test_injection_stress_needs_an_injection():
+    import test_stress
+
+    data = bench(8)
+    data["test"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError, match="no TEST"):
+        top_post.injection_stress(data, test_stress.found())
