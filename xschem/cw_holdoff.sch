@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l9 lab=QGS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=QGI}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l11 lab=VDD33}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {drives the ramp switch and the reset} 1330 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {slow QGS fall: the ramp switch turns off slowly} 1330 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=QGS}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=QGI}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
@@ -44,15 +44,15 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=QGS}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l19 lab=VDD33}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=VDD33}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MN3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ramp switch, kept out of the current path} 70 180 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=HRAMP}
+T {ramp switch below the resistor, source on VSS: its channel charge goes to VSS as QGS falls slowly} 70 180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l21 lab=HFOOT}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 lab=QGS}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=HFOOT}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {rppd, 33 kOhm: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.2 ns nominal for 10.8 ns of dead time at ss_hot} 490 180 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 190 0 1 {name=l25 lab=HFOOT}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l27 lab=VSS}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=R1 w=1u l=139u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd, 37 kOhm above the switch: RC discharge to a trip at a fixed fraction of VDD33, so the hold-off follows only R and C, 4.2 ns nominal for 10.8 ns of dead time at ss_hot} 490 180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 190 0 1 {name=l25 lab=HRAMP}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l27 lab=HFOOT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sleep: holds the ramp low, hold-off expired} 910 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l29 lab=HRAMP}
@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 860 690 0 1 {name=l67 lab=HEND}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l68 lab=HTRIPB}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l69 lab=VDD33}
 C {devices/lab_pin.sym} 860 660 0 1 {name=l70 lab=VDD33}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 660 0 0 {name=MN10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {drives the QG reset switch} 1330 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 660 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {slow HEND fall: the 24 um reset device turns off slowly and its channel charge drains to VSS instead of QG} 1330 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 630 0 1 {name=l71 lab=HEND}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l72 lab=HTRIPB}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l73 lab=VSS}

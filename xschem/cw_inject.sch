@@ -273,3 +273,27 @@ C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=CW4 model=cparasitic C=10f spicepre
 T {lower plate and wire to substrate} 70 1940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1950 0 1 {name=l171 lab=PLATE}
 C {devices/lab_pin.sym} 0 2010 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MN21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the inner node at VSS while TESTN is high, so no edge can pump it past a rail} 70 2160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l173 lab=nor_1}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l174 lab=TESTN}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2200 0 0 {name=MN22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the inner node at VSS while QG is high, so no edge can pump it past a rail} 490 2160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 2170 0 1 {name=l177 lab=nor_2}
+C {devices/lab_pin.sym} 400 2200 0 0 {name=l178 lab=QG}
+C {devices/lab_pin.sym} 440 2230 0 1 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 440 2200 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2200 0 0 {name=MN23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the inner node at VSS while INJB is high, so no edge can pump it past a rail} 910 2160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 2170 0 1 {name=l181 lab=nor_3}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l182 lab=INJB}
+C {devices/lab_pin.sym} 860 2230 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 860 2200 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2200 0 0 {name=MN24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the inner node at VSS while SETP is high, so no edge can pump it past a rail} 1330 2160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l185 lab=nor_4}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l186 lab=SETP}
+C {devices/lab_pin.sym} 1280 2230 0 1 {name=l187 lab=VSS}
+C {devices/lab_pin.sym} 1280 2200 0 1 {name=l188 lab=VSS}
