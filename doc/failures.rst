@@ -69,6 +69,30 @@ Sleep current from the VDD33 detector
 Injection latch kicked above VDD33
    A NOR node of cw_inject floated at VDD33 and the reset edge kicked it to 3.97 V at ff_hot (quench bench). The stack order is swapped.
 
+QG pushed to -0.24 V when the hold-off ended
+   The 24 um reset device of QG turned off in about 60 ps as HEND fell, and half of its channel charge went into QG, which only the weak keeper holds once the device is off (quench bench, ff_cold, schematic logic). HEND now falls through a 1 um device in about 0.5 ns, so the charge drains to VSS through the device while it still conducts.
+
+QARM and QG kicked above VDD33 by the ARM switch
+   The 60 um ARM switch turned off fast, and its channel charge lifted QARM to 4.05 V at sleep entry (wake bench, ff_cold) and QARM and QG by 0.26 and 0.20 V in every cycle (quench bench, ff_cold). ARMB now rises through a 4 um device, and QARM has 300 fF of cap_cmim to VDD33, which also feeds the QG pull-up.
+
+PD shifter node pushed to -0.44 V as PD released
+   PDLA floats between the release of its pull-down and the flip of the latch, and the falling PDLB coupled into it through the gate of the 1 um by 2 um latch PMOS (wake bench, ff_cold, 4.04 V). The latch PMOS are 0.5 um by 1 um, with the same strength and a quarter of the gate, and each shifter node has 30 fF.
+
+Floating inner nodes of the NAND and NOR stacks
+   With the device next to the rail off, the inner node of a two-input stack floated, and edges on the other input pumped it up to a junction drop past the rail: -0.38 V in the ARMED set NAND, +0.37 V in the KEN and ARMED NORs, -0.37 V under the QG reset device (wake bench, ff_cold). A small device now holds each inner node at the rail while the rail-side input is off, which agrees with the gate's output in that state. In the CYC NOR a 1 um holder left the node at -0.26 V against +0.12 V without it, because the 6 um CYCB device pushed against it, and in the clear gate holders on the NMOS inner nodes coupled their full swing into the upper gate through its channel (DT +0.56 V, DET +0.24 V). Those holders were sized against the device beside them or dropped (shortened copy of the quench bench with the avalanches from 400 ns, ff_cold). The holder under the QG reset device let the HEND rise at sleep entry lift that node to +0.44 V, so it also has 150 fF of cap_cmim, and in the ARMED latch the SETARMED edge lifted ARMEDB to +0.29 V through the 4 um latch PMOS, which are now 2 um with a 2 um set device (wake bench, ff_cold).
+
+Clear gate inner node at +0.58 V
+   The PMOS pair of the CLRB gate floated whenever DETH was high, and the time-out edge pumped it to 4.17 V (wake bench, ff_cold). Swapping the pair moved the pump to the DETH edge (+0.48 V). The clear is now a NAND of DT, RCHI and FORCEB, with DT a NAND of DET and TOUTB, so no PMOS stack is left. The path from DETB to the clear keeps its two gates.
+
+Hold-off foot pushed to -0.47 V
+   The hold-off switch sat between the ramp and the rppd, so its source was a floating foot node, and its channel charge took the foot to -0.45 V as QG fell after a wake-up (wake bench, ff_cold). A half-size dummy switch on QGI made it -0.47 V, because QGI moves one inverter delay before the switch. The switch now sits below the resistor with its source on VSS and turns off slowly. The resistor moved from 125 to 139 um to keep the hold-off at 4.15 ns at tt (holdoff bench).
+
+Cycle latch kicks of -0.30 V
+   While a PMOS of the CYC and CYCB NOR latch is on, its channel couples the edge of its drain into its gate, so the fast CYC fall took CYCB to -0.30 V and the CYCB fall took CYC to -0.22 V (quench bench, ff_cold). The 12 um latch PMOS are 6 um, the CYC pull-up 2 um, the CYC hold 4 um and the CYC clear device 2 um. A 2 um CYC pull-up alone left CYC at -0.43 V and a 1 um CYC hold at -0.44 V (shortened copy of the quench bench, ff_cold).
+
+Logic edges still cross the rails by up to 0.23 V at 3.6 V
+   After the fixes above the largest excursion of a logic node in the quench and wake benches at ff_cold is 0.23 V (DT above VDD33, where the clear gate's DT device couples the CLRB edge in through its channel), and about a dozen nodes pass a rail by 0.15 to 0.19 V. These are the ordinary kicks of a CMOS gate whose input swings in 50 to 100 ps through the gate-drain capacitance of the hv devices into an output of 30 to 80 fF. At VDD33 of 3.6 V the supply path leaves about 3 mV between a node and the kit's 3.6 V, so a gate-level fix would need node capacitances about fifty times the coupling capacitance or edges several nanoseconds long, which the reaction and dead-time budgets do not allow. The logic devices then see 3.83 V at ff_cold (quench and wake benches, schematic logic), against 3.51 V at tt. Meeting the rating at the fast corners needs a logic rail that follows VDD33 up to about 3.3 V and stops there, with the level shifting into cw_recharge_gate, cw_comparator and cw_bias checked for a high level 0.3 V below VDD33. A diode or resistor drop cannot give such a rail, because it either costs 0.6 V at 3.0 V or moves with the logic current, so the rail needs a temperature-stable reference that the cells do not have. It was not drawn or simulated.
+
 Sense path
 ----------
 
