@@ -79,7 +79,7 @@ PD shifter node pushed to -0.44 V as PD released
    PDLA floats between the release of its pull-down and the flip of the latch, and the falling PDLB coupled into it through the gate of the 1 um by 2 um latch PMOS (wake bench, ff_cold, 4.04 V). The latch PMOS are 0.5 um by 1 um, with the same strength and a quarter of the gate, and each shifter node has 30 fF.
 
 Floating inner nodes of the NAND and NOR stacks
-   With the device next to the rail off, the inner node of a two-input stack floated, and edges on the other input pumped it up to a junction drop past the rail: -0.38 V in the ARMED set NAND, +0.37 V in the KEN and ARMED NORs, -0.37 V under the QG reset device (wake bench, ff_cold). A small device now holds each inner node at the rail while the rail-side input is off, which agrees with the gate's output in that state. In the CYC NOR a 1 um holder left the node at -0.26 V against +0.12 V without it, because the 6 um CYCB device pushed against it, and in the clear gate holders on the NMOS inner nodes coupled their full swing into the upper gate through its channel (DT +0.56 V, DET +0.24 V). Those holders were sized against the device beside them or dropped (shortened copy of the quench bench with the avalanches from 400 ns, ff_cold). The holder under the QG reset device let the HEND rise at sleep entry lift that node to +0.44 V, so it also has 150 fF of cap_cmim, and in the ARMED latch the SETARMED edge lifted ARMEDB to +0.29 V through the 4 um latch PMOS, which are now 2 um with a 2 um set device (wake bench, ff_cold).
+   With the device next to the rail off, the inner node of a two-input stack floated, and edges on the other input pumped it up to a junction drop past the rail: -0.38 V in the ARMED set NAND, +0.37 V in the KEN and ARMED NORs, -0.37 V under the QG reset device (wake bench, ff_cold). A small device now holds each inner node at the rail while the rail-side input is off, which agrees with the gate's output in that state. In the CYC NOR a 1 um holder left the node at -0.26 V against +0.12 V without it, because the 6 um CYCB device pushed against it, and in the clear gate holders on the NMOS inner nodes coupled their full swing into the upper gate through its channel (DT +0.56 V, DET +0.24 V). Those holders were sized against the device beside them or dropped (shortened copy of the quench bench with the avalanches from 400 ns, ff_cold). The holder under the QG reset device let the HEND rise at sleep entry lift that node to +0.44 V, so it also has 150 fF of cap_cmim, and in the ARMED latch the SETARMED edge lifted ARMEDB to +0.29 V through the 4 um latch PMOS, which are now 2 um with a 2 um set device and leave +0.22 V (wake bench, ff_cold).
 
 Clear gate inner node at +0.58 V
    The PMOS pair of the CLRB gate floated whenever DETH was high, and the time-out edge pumped it to 4.17 V (wake bench, ff_cold). Swapping the pair moved the pump to the DETH edge (+0.48 V). The clear is now a NAND of DT, RCHI and FORCEB, with DT a NAND of DET and TOUTB, so no PMOS stack is left. The path from DETB to the clear keeps its two gates.
