@@ -283,3 +283,38 @@ The amendments behind R1 to R12 (keeper on the recharge cascode, full-size repli
      - medium
      - None needed. The quench cascode is five times its switch.
      - row ``stress_counting``
+
+Review of the drawn circuit
+---------------------------
+
+The landed circuit with its four drawn blocks was reviewed by reading its netlists, benches, post scripts and layout scripts, with one quench run at ff_cold read device by device. The cases are R13 to R16 of the design review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The recharge cascode saw 3.50 to 3.81 V at the start of each recharge at ff_cold, because the RG finish dumped about 1.1 pC a recharge into VMID and pumped it by 67, 50 and 37 mV on successive recharges.
+     - high
+     - The RG finish and the RY, RYB and KGB latch holds return to VLOW, a replica-biased PMOS follower that sinks their charge to VSS, so VMID moves 0.3 to 0.8 mV on the last recharge of the train. The cascode peaks at 3.51 V at ff_cold (quench bench, blocks extracted).
+     - quench bench, row ``stress_cascode`` (figure ``cascode_vds_max_v``), which fails the run when VMID still moves more than 2 mV between the last two recharges; row ``stress_counting``
+   * - R14
+     - The stress figures left out the junctions to the bulk, the accumulated gate and the npn base, and the sense npn array was reverse-biased by up to 0.998 V in the quench.
+     - medium
+     - Every junction to its bulk, the gate to bulk where the channel is accumulated, the npn reverse VEB and VCB are figures of their own in the quench, wake, powerup and top benches. A SENSE clamp on NBIAS was tried and dropped (``doc/failures.rst``). The reverse VEB in sleep is open.
+     - rows ``junction_*``, ``gate_bulk_*``, ``veb_*`` (stretch rows ``veb_*_stretch`` at 0.9 V) and ``vcb_*`` at every corner
+   * - R15
+     - CI took 70 to 97 minutes on 8 cores.
+     - high
+     - The transient step caps went from 10 to 50 ps to 0.2 ns (0.5 ns in the power-up benches), without interpolated output, the top bench's clock starts just before its start pulse, the threshold ramp steps 1 mV, and the missing-bleed fault runs on a comparator-alone bench. The figures moved by at most 0.15% at tt (quench, wake, load, settle, recharge_hit and model benches against the run of 596e245), except the hold-off bench, which keeps a 20 ps cap because its figure moved by 17 ps at 0.2 ns. The README gives the time of each bench.
+     - ``README.md``, bench-time table and CI wall time of a clean-clone run
+   * - R16
+     - ``make setup`` stopped at the package install on Debian's own Python.
+     - medium
+     - The pinned packages go into ``build/venv``, every Python step runs from it, and ``.ci/run`` installs ``python3-venv`` where it is missing. ``make`` on a fresh clone with Debian's python3 first on PATH and an empty HOME took 523 s (commit 7c84cd6) and counted 8.
+     - ``make setup``, ``.ci/run``
