@@ -30,6 +30,8 @@ rpd pd_src pd 100
 set num_threads=1
 save nointernals
 tran 20p 1170n 0 0.2n
-write top.raw
+* voltages only, because every output of the sequencer's bridge writes
+* a current of the same name
+write top.raw allv
 .endc
 .end
