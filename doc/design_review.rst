@@ -318,3 +318,63 @@ The landed circuit with its four drawn blocks was reviewed by reading its netlis
      - medium
      - The pinned packages go into ``build/venv``, every Python step runs from it, and ``.ci/run`` installs ``python3-venv`` where it is missing. ``make`` on a fresh clone with Debian's python3 first on PATH and an empty HOME took 523 s (commit 7c84cd6) and counted 8.
      - ``make setup``, ``.ci/run``
+
+Review of the amended front end
+-------------------------------
+
+The amendments for R13 to R16 were reviewed by one reviewer who had no part in them, from the specification, the plan and a list of the amendments, by hand calculation from the kit's model cards and with no simulation. Where a bench already answers a case, its figure is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The sense npn array is reverse-biased from emitter to base at or over the kit's 1.0 V minimum BVEBO: up to 1.24 V in sleep (wake bench, ff_hot), 0.997 to 0.998 V while counting at ss_hot and ff_hot, and about 0.17 V more at a crossing of ss, 85 C and VREC at 5.25 V.
+     - high
+     - Open. A SENSE clamp was dropped, and a sleep switch on the REF bases was tried (``doc/failures.rst``). The emitter level while counting is set by the divider ratio, which belongs to the sense path's rework.
+     - rows ``veb_counting``, ``veb_sleep``, ``veb_powerup`` and ``veb_injection``; ``veb_sleep`` and the crossing case (``review_veb_crossing``) stand in ``signoff/pending``
+   * - R18
+     - At the fast corners VDD33 is the 3.6 V limit itself, so any logic node past its rail fails, and the injection plate may move 0.15 V under a CAT edge.
+     - high
+     - Node by node the excursions fell from up to 0.58 V to 0.23 V (``doc/failures.rst``). A logic rail below VDD33 is the remaining fix and was not drawn.
+     - rows ``stress_counting``, ``stress_sleep``, ``powerup_stress`` and ``stress_injection``, open at the fast corners
+   * - R19
+     - The top bench, the only one with TEST injections, was not judged for device ratings.
+     - medium
+     - The top bench now gives every stress figure from just before its first injection.
+     - rows ``stress_injection``, ``vce_injection``, ``junction_injection``, ``gate_bulk_injection``, ``veb_injection`` and ``vcb_injection`` at every corner
+   * - R20
+     - By hand the recharge cascode could still reach 3.66 V with VMID settled.
+     - medium
+     - None needed. With VMID settled the quench bench gives 3.51 V at ff_cold and 3.46 V at ff_hot, drawn blocks extracted.
+     - row ``stress_cascode``
+   * - R21
+     - The kit's process specification gives npn13G2 BVCEO 1.4 V minimum and rates the hv MOS gate at 3.3 V, where the rows hold 1.5 V and the voltage plan 3.6 V.
+     - medium
+     - Open. The largest VCE in any bench is 1.39 V (wake, ss_cold), below 1.4 V, but no row holds it there. The 3.6 V basis of the MOS rows follows the plan's voltage plan and is to be settled with it.
+     - ``review_ratings`` in ``signoff/pending``
+   * - R22
+     - The charge on the 300 fF QARM capacitor could lift QG at each re-arm to the quench onset level.
+     - medium
+     - None needed in the benches run: every regular re-arm of the quench bench is a re-arm with no avalanche, and each avalanche sets QG exactly once at every corner.
+     - rows ``one_quench_most`` and ``one_quench_least``; top bench count of exactly 8
+   * - R23
+     - By hand the comparator-alone fault bench lifts the starved collector only about 0.15 V in 20 ns, so it would catch the missing bleed only near its limit.
+     - medium
+     - None needed. The bench gives 1.56 V at ff_cold and 1.52 V at ff_hot with the fault, against 1.27 and 1.20 V without it (comparator extracted), so the collector rises about 0.3 V. The margin is 21 to 64 mV, and a longer hold would widen it.
+     - ``signoff/cw_comparator.toml``, row ``block_vce`` and its fault
+   * - R24
+     - The plan's cell table gives VMID at 0.38 VREC within 1.65 to 2.25 V, the circuit 0.34 VREC.
+     - low
+     - None in the circuit. The rating that matters is the cascode's VDS, which has its own row.
+     - row ``stress_cascode``
+   * - R25
+     - The 2 mV settle check watches VMID, while VLOW now takes the charge, with a time constant near the 25 ns period.
+     - low
+     - Open. VLOW's lag shows in the cascode's VDS, which is judged, but VLOW itself is not printed.
+     - ``review_vlow`` in ``signoff/pending``

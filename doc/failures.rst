@@ -185,6 +185,18 @@ A SENSE clamp on NBIAS moved the threshold while counting
 
    In the settle bench it holds SENSE at 0.17 V while CAT rests at 0 V, so the overshoot after the recharge rose from 764 mV to 1221 mV at ss_cold. In the quench bench at ss_hot it lifted SENSE to +0.08 V by the end of the hold-off, and SENSE was still 74 mV higher when the next avalanche came 25 ns later, so the threshold distance for avalanches 25 ns apart rose from 103 to 116 mV to 307 to 341 mV and the reaction from 0.70 to 0.85 ns, while the reverse VEB fell only to 0.922 V (single runs, blocks extracted). The charge that any clamp puts into SENSE stays in the sense ladder, whose slow mode of about 14 ns still holds 28% of it at the next avalanche. An ideal clamp that held SENSE at the -0.15 V that 0.9 V needs at ss_hot would, by the lift it needs, still put in about a fifth of this charge, which is more than the 14 mV left to distance_count_high at ss_hot allows. A MOS clamp also changes its current by at most a decade for every 70 to 85 mV, so one that supplies tens of microamps at -0.15 V still conducts enough at 0 V to move the settle bench. At ff_hot SENSE dips only to -0.07 V, but the emitters sit at 0.93 V (REF less a hot VBE), so the reverse VEB is 0.998 V there and would still be 0.93 V with SENSE held at 0 V (quench bench, blocks extracted). The clamp was dropped. The reverse VEB has to come down in the divider, where both the high-frequency excess and the level of SENSE and REF are set.
 
+The sense npn array is reverse-biased for the whole sleep
+   In sleep CAT and SENSE sit at 0 V, while the REF ladder stays on and holds the REF bases at about 1.6 V. With the tail off, the shared emitter node floats at REF less a leakage VBE, so the sense npns see a reverse VEB of 0.92 V (ss_cold) to 1.16 V (ff_hot) through the sleep and up to 1.24 V (ff_hot) as PD releases (wake bench, four blocks extracted), against the kit's minimum BVEBO of 1.0 V. Three cures on the REF bases were drawn and simulated, and none was kept, so the row stays open.
+
+   First, the REF bases on a node of their own behind an NMOS pass gated by PD33B, with an NMOS hold to VSS gated by PD33. PD33B rises about 2 ns before PD33 falls at a wake-up and PD33 rises 1.5 ns before PD33B falls at sleep entry, so both devices conducted together and REF fell from 1.628 V to 0.607 V at the wake-up (wake bench, tt, blocks extracted).
+
+   Second, a 16 um PMOS pass on PD33 with the hold on PD33, which can never conduct with its hold. With REF still near 1 V after power-up its body-affected threshold left it nearly off, the REF bases stayed at 0.2 to 0.7 V while the tail was already on, the emitters went to 0 V and the sense npn VCE reached 1.532 V at tt at the first release (wake bench, blocks extracted).
+
+   Third, a transmission gate (4 um NMOS on PD33B, 8 um PMOS on PD33) with a 2 um PMOS hold to VSS on PD33B. It keeps the sense VEB at 0.2 to 0.58 V in sleep, and the wake bench gives 0.906 V at tt and 0.873 V at ss_hot, but 1.014 V at ff_hot from the avalanches after the wake-up (below). It cost a deeper REF dip at the wake-up (1.406 V at tt against 1.507 V), 18 ps of reaction, 11 to 14 mV of measured threshold distance while counting (77.6 mV at tt against 91.1 mV), because SENSE's wiring now couples to the bases and not to the REF ladder, a block delay of 0.598 ns at ss_hot against the 0.60 ns limit, one tt mismatch sample of the threshold bench without an operating point, and an abort of the powerup bench at ff_hot with 'timestep too small' on a sense npn that was not traced (single runs, blocks extracted, comparator DRC clean and LVS matched). With the ff_hot figure still over 1.0 V and three rows pushed to their limits, it was not kept.
+
+The reverse VEB while counting stays at REF less an active VBE
+   When CAT is quenched, SENSE sits at or a little below 0 V and the REF half carries the whole tail, so the emitters sit at REF less its VBE. At ff_hot that is 0.937 V, and SENSE dips to -0.076 V through the divider's high-frequency excess, which gives 0.998 V in the quench bench and 1.014 V in the wake bench's avalanches 10 ns apart (blocks extracted). Neither a switch on the REF bases nor a clamp on SENSE can lower this figure without charging the sense ladder. What sets it is the input level, about 0.314 of VREC at ff_hot. A sense ratio of 0.30 instead of one third would lower REF by about 0.1 V and the figure to about 0.91 V, at the cost of a retuned divider and compensation, VCB moved with the REF ladder and a cathode-referred offset 11% larger. It was not simulated.
+
 Self-test logic
 ---------------
 
