@@ -38,22 +38,33 @@ def read_samples(path):
     return cpu
 
 
+START_FILES = ("run.log.cmd", "command.log.cmd", "cells.spice")
+
+
 def run_times(folder, cpu):
-    """CPU seconds of the ngspice runs in one run folder, and its wall seconds."""
+    """CPU seconds of the ngspice runs in one run folder and its wall seconds.
+
+    A deck bench must have ngspice CPU samples. A command bench that runs no
+    ngspice (the logic bench, the flow, the rule script) gives None for CPU.
+    """
     folder = Path(folder)
-    command = folder / "run.log.cmd"
-    if not command.is_file():
-        raise TimesError(f"{folder} has no run.log.cmd")
+    deck = (folder / "run.log.cmd").is_file()
+    if not deck and not (folder / "command.log").is_file():
+        raise TimesError(f"{folder} has neither run.log.cmd nor command.log")
     key = str(folder.resolve())
-    if key not in cpu:
+    if deck and key not in cpu:
         raise TimesError(f"{folder}: no CPU sample")
 
-    # the command file is written as the run starts, the last log as it ends
-    start = command.stat().st_mtime
-    end = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file() and path != command)
-    if end < start:
+    # the command or cell file is written as the run starts, the last log as it ends
+    starts = [folder / name for name in START_FILES if (folder / name).is_file()]
+    begin = min(path.stat().st_mtime for path in starts)
+    files = [path for path in folder.iterdir() if path.is_file() and path not in starts]
+    if not files:
+        raise TimesError(f"{folder} has no log")
+    finish = max(path.stat().st_mtime for path in files)
+    if finish < begin:
         raise TimesError(f"{folder} ends before it starts")
-    return cpu[key], end - start
+    return cpu.get(key), finish - begin
 
 
 def bench_times(spec, cpu):
@@ -76,7 +87,8 @@ def bench_times(spec, cpu):
                 corner = "none"
             seconds, wall = run_times(run, cpu)
             runs, total, longest = cells.get(corner, (0, 0.0, 0.0))
-            cells[corner] = (runs + 1, total + seconds, max(longest, wall))
+            total = None if seconds is None or total is None else total + seconds
+            cells[corner] = (runs + 1, total, max(longest, wall))
         if cells:
             table[bench.name] = cells
     if not table:
@@ -88,7 +100,7 @@ def cell(entry):
     if entry is None:
         return ""
     runs, cpu, wall = entry
-    text = f"{cpu:.0f} / {wall:.0f}"
+    text = f"{cpu:.0f} / {wall:.0f}" if cpu is not None else f"no ngspice / {wall:.0f}"
     return f"{text} ({runs} runs)" if runs > 1 else text
 
 

@@ -108,6 +108,19 @@ def test_missing_command_file_fails(tmp_path):
         bench_times.run_times(run, {str(run.resolve()): 1.0})
 
 
+def test_command_bench_without_ngspice_has_wall_time_only(tmp_path):
+    run = tmp_path / "seq" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* none\n")
+    (run / "command.log").write_text("seq passed\n")
+    os.utime(run / "cells.spice", (100.0, 100.0))
+    os.utime(run / "command.log", (112.0, 112.0))
+    seconds, wall = bench_times.run_times(run, {})
+    assert seconds is None
+    assert wall == pytest.approx(12.0)
+    assert bench_times.cell((1, None, 12.0)) == "no ngspice / 12"
+
+
 def test_run_that_ends_before_it_starts_fails(tmp_path):
     run = make_run(tmp_path / "quench" / "tt", 50.0, 10.0)
     with pytest.raises(bench_times.TimesError, match="ends before"):
