@@ -21,10 +21,11 @@ cpulse pulse 0 20f
 vpd pd 0 0
 vtest test 0 0
 
+.options interp
 .control
 set num_threads=1
 save nointernals
-tran 50p 1100n 0 0.5n
+tran 50p 1100n
 write powerup.raw
 .endc
 .end

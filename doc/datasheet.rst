@@ -26,7 +26,7 @@ The comparator, the divider, the quench stack and the recharge stack are drawn i
 - schematic: every cell from its schematic;
 - model: the Python model.
 
-Unless another run is named, a figure comes from the clean-clone CI run (``.ci/run``, which calls ``signoff run`` on every configuration in ``signoff/``) of commit 596e245.
+Unless another run is named, a figure comes from the clean-clone CI run (``.ci/run``, which calls ``signoff run`` on every configuration in ``signoff/``) of commit 2b037ca.
 
 Pins
 ----
@@ -142,23 +142,23 @@ The plot shows CAT, SENSE, QG, RCH, ARM and DETB around one avalanche. It is mad
    * - Detect
      - avalanche trigger
      - QG at VDD33/2 (quench onset)
-     - reaction from the threshold crossing 0.54 ns at tt, 0.70 ns at ss_hot (quench bench, mixed)
+     - reaction from the threshold crossing 0.53 ns at tt, 0.70 ns at ss_hot (quench bench, mixed)
    * - Hold-off
      - QG set, PULSE rises
      - hold-off end
-     - 4.15 ns at tt, 5.03 ns at ss_hot (holdoff bench, schematic)
+     - 4.15 ns at tt, 4.91 ns at ss_hot (holdoff bench, schematic)
    * - Release
      - hold-off end, QG falls
      - RCH rises, PULSE falls
-     - 0.65 ns at tt, 0.90 ns at ss_hot (model bench, model)
+     - 0.65 ns at tt, 0.90 ns at ss_hot (model bench of commit 596e245, model)
    * - Recharge
      - RCH rises
      - RCH ends 0.3 ns after DETB rises, or at the time-out
-     - time-out at least 2.63 ns (ff_cold, holdoff bench, schematic)
+     - time-out at least 2.62 ns (ff_cold, holdoff bench, schematic)
    * - Re-armed
      - ARM rises with DETB high
      -
-     - dead time from the trigger 8.42 ns at tt, 10.71 ns at ss_hot (quench bench, mixed)
+     - dead time from the trigger 8.48 ns at tt, 10.69 ns at ss_hot (quench bench, mixed)
 
 Sleep and wake-up
 -----------------
@@ -210,33 +210,33 @@ Electrical characteristics
      - Limit
      - Bench, view
    * - Reaction, threshold crossing to quench onset
-     - 0.54 ns
+     - 0.53 ns
      - 0.70 ns (ss_hot)
      - 1.2 ns
      - quench, mixed
    * - Cathode fall, 90% to 10% of the excess bias
      -
-     - 1.07 ns (ss_hot)
+     - 1.08 ns (ss_hot)
      - 1.5 ns
      - quench, mixed
    * - Dead time, avalanche to re-armed
-     - 8.42 ns
-     - 10.71 ns (ss_hot)
+     - 8.48 ns
+     - 10.69 ns (ss_hot)
      - 12 ns
      - quench, mixed
    * - Threshold offset at the cathode, mean and 3 sigma of 40 samples
      -
-     - -22.3 mV (ff_cold) to 23.1 mV (ss_hot)
+     - -24.2 mV (ff_hot) to 25.8 mV (ss_hot), every one of the 200 runs converged
      - 30 mV
      - threshold, mixed
    * - Power from all rails at 40 Mcounts/s
-     - 14.6 mW
+     - 14.7 mW
      -
      - 15 mW at tt
      - quench, mixed
    * - Charge per avalanche
-     - 3.50 pC
-     - 4.17 pC (ss_hot)
+     - 3.52 pC
+     - 4.20 pC (ss_hot)
      -
      - quench, mixed
    * - Largest npn VCE while counting
@@ -246,7 +246,7 @@ Electrical characteristics
      - quench, mixed
    * - Threshold distance below CAT, avalanches 25 ns apart
      -
-     - 85.0 mV (ff_hot) to 128 mV (ss_cold)
+     - 85.3 mV (ff_hot) to 126 mV (ss_cold)
      - 70 to 130 mV
      - quench, mixed
    * - Injections counted by the whole circuit
@@ -427,46 +427,52 @@ These rows miss their limit or are not done, and each stands in ``signoff/pendin
      - Figure
      - Limit
      - Reason
-   * - Threshold offset
-     - one of 200 runs gave no value (ff_hot sample 2)
-     - 30 mV
-     - no DC operating point at the first point of the ramp, after three attempts; the other 199 are within the limit
    * - Largest hv device voltage while counting
-     - 3.91 V (ff_hot)
+     - 3.84 V (ff_hot)
      - 3.6 V
-     - logic edges in cw_holdoff, cw_control, cw_inject and cw_recharge_gate couple past VDD33, which is itself 3.6 V at the fast corners
+     - logic edges in cw_control and cw_recharge_gate pass VDD33, which is itself 3.6 V at the fast corners, by up to 0.23 V
    * - Largest hv device voltage over sleep and wake-up
-     - 4.04 V (ff_cold)
+     - 3.86 V (ff_hot)
      - 3.6 V
-     - the PD level shifter of cw_control as PD releases
+     - the same logic edges
+   * - Largest hv device voltage over the TEST injections
+     - 4.08 V (ff_hot)
+     - 3.6 V
+     - CAT's edge pushes the injection plate past its rail, and the TEST level shifter at ff_cold
    * - Largest hv device voltage over power-up
-     - 4.03 V (ff_cold)
+     - see ``signoff/pending``
      - 3.6 V
-     - logic edges during the VDD33 ramp
+     - the KG latch of cw_recharge_gate in the reverse rail order
+   * - npn reverse VEB over sleep and wake-up
+     - 1.24 V (ff_hot)
+     - 1.0 V
+     - in sleep SENSE sits at 0 V while the REF bases stay near 1.6 V, so the shared emitter floats high
    * - Threshold distance, first avalanche after a rest
      - 54.9 mV (ss_hot)
      - 70 to 130 mV
      - at cap wcs the divider's high-frequency ratio is 16% above its DC ratio, so SENSE falls faster than CAT/3
    * - SENSE above its final value after a recharge
-     - 764 mV (ss_cold)
+     - 762 mV (ss_cold)
      - 300 mV
      - the compensation is biased high, and a smaller overshoot at wcs needs more cmim than the 0.8 pF load allows
    * - SENSE below its final value after a recharge
-     - 51.4 mV (ff_cold)
+     - 51.3 mV (ff_cold)
      - 10 mV
      - the extracted comparator loads SENSE with about 110 fF, where the divider was compensated for 80 fF
    * - RG back before QG rises, after a recharge-struck avalanche
-     - QG 1.48 ns early (ss_hot)
+     - QG 1.45 ns early (ss_hot)
      - 0 ns
-     - RG is held at VMID and needs about 1.2 ns to return (recharge_hit bench)
+     - RG is held low and needs about 1.2 ns to return (recharge_hit bench)
    * - CAT rise through the drawn recharge stack alone
      - 1.26 ns (ss_hot, extracted)
      - 1.15 ns
      - above the plan's recharge budget, while the whole-circuit dead time is met
    * - SENSE undershoot, drawn divider alone
-     - 74.1 mV (ff_cold, extracted)
+     - 74.2 mV (ff_cold, extracted)
      - 10 mV
      - same cause as SENSE below its final value
+
+While counting, the sense npn's reverse VEB reaches 0.998 V at ss_hot and 1.000 V at ff_hot, on the kit's 1.0 V minimum BVEBO, which the row still passes with no margin.
 
 Limitations
 -----------
