@@ -20,52 +20,58 @@ cascode-warden is an active quench and recharge front end for one external wire-
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 596e245, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
+The figures come from the clean-clone `.ci/run` of commit 2b037ca, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
 
-That run took 4466 s and ended with SIGNOFF OPEN for the whole front end, cw_divider and cw_recharge, and SIGNOFF PASS for cw_comparator and cw_quench, so every item that failed is listed. All four blocks were DRC clean and LVS matched. The four planted faults were caught: the doubled hold-off capacitor by holdoff_slow (7.48 ns at ss_hot), the missing collector bleed by vce (1.514 V at ff_cold), the quench stack without its guard ring by rule_latchup (2) and the toggle synchroniser by logic_multi (4). After it, the documents, the pending reasons and the plots were brought up to date with its figures, the plot script learnt to skip the comment line of `doc/flux.csv` and to name the run in the quench-cycle title, and pytest ran on that.
+That run took 2493 s and passed 50 of the whole front end's 64 spec items. It ended SIGNOFF FAIL for the whole front end, because the powerup bench aborted at tt and ff_cold ('timestep too small' on a sense npn) with the 0.5 ns step cap it then had, and because the rows new in that commit (veb_sleep, stress_injection) were not listed yet. The powerup bench is back on its 50 ps step, and its five corners were run again on their own (below). cw_comparator and cw_quench ended SIGNOFF PASS, cw_divider and cw_recharge SIGNOFF OPEN. All four blocks were DRC clean and LVS matched. The four planted faults were caught: the doubled hold-off capacitor by holdoff_slow (7.19 ns at ss_hot), the missing collector bleed by the comparator's own block_vce (1.564 V at ff_cold), the quench stack without its guard ring by rule_latchup (2) and the toggle synchroniser by logic_multi (4). The pending list, the documents and the plots were brought up to date with its figures after the run.
 
 | Row | Bench | Figure | Limit | Status |
 |---|---|---|---|---|
-| Reaction, threshold crossing to quench onset | quench | 0.70 ns (ss_hot), 0.54 ns at tt | 1.2 ns | met |
-| Cathode fall, 90% to 10% | quench | 1.07 ns (ss_hot) | 1.5 ns | met |
-| Dead time | quench | 10.71 ns (ss_hot), 8.42 ns at tt | 12 ns | met |
+| Reaction, threshold crossing to quench onset | quench | 0.70 ns (ss_hot), 0.53 ns at tt | 1.2 ns | met |
+| Cathode fall, 90% to 10% | quench | 1.08 ns (ss_hot) | 1.5 ns | met |
+| Dead time | quench | 10.69 ns (ss_hot), 8.48 ns at tt | 12 ns | met |
 | npn VCE while counting | quench | 1.38 V (ss_cold) | 1.5 V | met |
-| Power at 40 Mcounts/s, tt | quench | 14.6 mW | 15 mW | met |
-| Charge per avalanche | quench | 4.17 pC (ss_hot), 3.50 pC at tt | printed | |
+| Power at 40 Mcounts/s, tt | quench | 14.7 mW | 15 mW | met |
+| Charge per avalanche | quench | 4.20 pC (ss_hot), 3.52 pC at tt | printed | |
 | VREC minus CAT after more than 1 us at rest | quench | 16.6 mV (ff_hot) | 30 mV | met |
 | Threshold distance at the cathode, first avalanche after a rest | quench | 54.9 mV (ss_hot) to 104 mV (ff_cold) | 70 to 130 mV | open |
-| Threshold distance, avalanches 25 ns apart | quench | 85.0 mV (ff_hot) to 128 mV (ss_cold) | 70 to 130 mV | met |
+| Threshold distance, avalanches 25 ns apart | quench | 85.3 mV (ff_hot) to 126 mV (ss_cold) | 70 to 130 mV | met |
 | QG sets per regular avalanche | quench | 1 | exactly 1 | met |
 | Avalanche during a recharge quenched once and re-armed | quench | yes at every corner | | met |
-| Power-up to ready (REF within 1 mV) | quench | 367 ns (ss_cold), 272 ns at tt | printed | |
-| Threshold offset, mean and 3 sigma of 40 samples | threshold | -22.3 mV (ff_cold) to +23.1 mV (ss_hot) over 199 runs; ff_hot sample 2 found no operating point | 30 mV | open |
-| npn VCE over a cathode ramp to 0 V | threshold | 1.27 V (ff_cold, nominal sample) | 1.5 V | met |
+| Power-up to ready (REF within 1 mV) | quench | 366 ns (ss_cold), 271 ns at tt | printed | |
+| Recharge cascode VDS, VMID settled at 40 Mcounts/s | quench | 3.51 V (ff_cold) | 3.6 V | met |
+| Largest hv device voltage while counting | quench | 3.84 V (ff_hot), 3.55 V at tt | 3.6 V | open |
+| Junction to bulk, accumulated gate to bulk, npn VCB while counting | quench | 5.36 V, 2.52 V, 2.09 V | 12, 3.6, 3.8 V | met |
+| npn reverse VEB while counting | quench | 1.000 V (ff_hot), 0.998 V (ss_hot) | 1.0 V (aim 0.9 V) | met, aim missed |
+| Threshold offset, mean and 3 sigma of 40 samples | threshold | -24.2 mV (ff_hot) to +25.8 mV (ss_hot), all 200 runs converged | 30 mV | met |
+| npn VCE over a cathode ramp to 0 V | threshold | 1.27 V (ff_cold) | 1.5 V | met |
 | Wake-up to the first valid quench | wake | 107 ns (ss_hot) | 200 ns | met |
-| Sleep current into VDD33 and VDD12, ff_hot | wake | 1.20 uA | 5 uA | met |
+| Sleep current into VDD33 and VDD12, ff_hot | wake | 1.21 uA | 5 uA | met |
 | npn VCE in sleep and wake-up | wake | 1.39 V (ss_cold) | 1.5 V | met |
-| VREC current in sleep | wake | 327 uA (ff_hot), 206 uA at tt | printed | |
+| Largest hv device voltage over sleep and wake-up | wake | 3.86 V (ff_hot), 3.55 V at tt | 3.6 V | open |
+| npn reverse VEB over sleep and wake-up | wake | 1.24 V (ff_hot), 0.92 V at ss_cold | 1.0 V | open |
 | PULSE without an avalanche | wake | 0 | 0 | met |
 | Injections counted by the whole circuit | top | 8 at every corner | 8 | met |
-| SENSE below its final value after a recharge | settle | 51.4 mV (ff_cold), 48.8 mV (ff_hot), 0 at the other corners | 10 mV | open |
-| SENSE above its final value after a recharge | settle | 764 mV (ss_cold), 88 mV at ff_hot | 300 mV | open |
-| IP load on CAT at rest | load | 0.793 pF (ss_hot), 0.769 pF at tt | 0.8 pF | met |
+| Largest hv device voltage over the TEST injections | top | 4.08 V (ff_hot), 3.71 V at tt | 3.6 V | open |
+| SENSE below its final value after a recharge | settle | 51.3 mV (ff_cold), 48.6 mV (ff_hot), 0 at the other corners | 10 mV | open |
+| SENSE above its final value after a recharge | settle | 762 mV (ss_cold), 85 mV at ff_hot | 300 mV | open |
+| IP load on CAT at rest | load | 0.794 pF (ss_hot), 0.770 pF at tt | 0.8 pF | met |
 | Keeper drop at the sense ladder's current | load | 16.6 mV (ff_hot) | 30 mV | met |
-| Hold-off, slowest corner | holdoff | 5.03 ns (ss_hot), 4.15 ns at tt | 6.0 ns | met |
-| RCH time-out, fastest corner | holdoff | 2.63 ns (ff_cold) | 2.5 ns or more | met |
+| Hold-off, slowest corner | holdoff | 4.91 ns (ss_hot), 4.15 ns at tt | 6.0 ns | met |
+| RCH time-out, fastest corner | holdoff | 2.62 ns (ff_cold) | 2.5 ns or more | met |
 | Armed, no PULSE, after a power-up with PD low | powerup_awake | armed, 0 PULSEs at every corner | | met |
-| Largest hv device voltage while counting | quench | 3.91 V (ff_hot), 3.64 V at tt | 3.6 V | open |
-| Largest hv device voltage over sleep and wake-up | wake | 4.04 V (ff_cold), 3.78 V at tt | 3.6 V | open |
-| Largest hv device voltage over power-up, both orders | powerup | 4.03 V (ff_cold), 3.92 V at tt | 3.6 V | open |
-| npn VCE over power-up, both orders | powerup | 1.37 V (ss_cold) | 1.5 V | met |
+| RG back before QG rises after a recharge-struck avalanche | recharge_hit | QG 1.45 ns early (ss_hot) | 0 ns or later | open |
+| Largest hv device voltage over power-up, both orders | powerup | POWERUP_HV | 3.6 V | open |
+| npn VCE over power-up, both orders | powerup | POWERUP_VCE | 1.5 V | met |
 | Timing jitter, estimate from .noise (stretch) | jitter | 0.29 ps (ss_hot) | 30 ps | met |
 | Reaction, stretch | quench | 0.70 ns (ss_hot) | 0.8 ns | met |
 | CAT fall through the drawn quench stack alone, 1.7 pF | cw_quench | 0.54 ns (ss_hot) | 1.25 ns | met, extracted |
-| SENSE undershoot after a cathode step, drawn divider alone, 110 fF on SENSE | cw_divider | 74.1 mV (ff_cold), 2.1 mV at ss_cold | 10 mV | open, extracted |
+| SENSE undershoot after a cathode step, drawn divider alone, 110 fF on SENSE | cw_divider | 74.2 mV (ff_cold) | 10 mV | open, extracted |
 | CAT rise through the drawn recharge stack alone, 1.7 pF | cw_recharge | 1.26 ns (ss_hot) | 1.15 ns | open, extracted |
 | SENSE to DETB through the drawn comparator alone, 100 mV overdrive | cw_comparator | 0.53 ns (ss_cold) | 0.60 ns | met, extracted |
+| npn VCE with SENSE held at 0 V for 20 ns, drawn comparator alone | cw_comparator | 1.31 V (ss_cold) | 1.5 V | met, extracted |
 | LU.b and wide-metal spacing, own script, four drawn blocks | rules | 0 and 0 | 0 | met |
-| Model dead time against the transistors | model | +3.4% (ss_cold), +3.2% at tt; model 8.68 ns against 8.41 ns at tt | within 10% | met, model and mixed |
-| Count rate under Poisson photons, tt (`make flux`, outside CI) | flux | 112 pulses for 605 photons in 1 us at 600 Mphotons/s; event model 120 | printed | |
+| Model dead time against the transistors | model | +1.8% (ss_hot), +1.3% at tt; model 8.58 ns against 8.48 ns at tt | within 10% | met, model and mixed |
+| Count rate under Poisson photons, tt (`make flux`, outside CI, circuit of 596e245) | flux | 112 pulses for 605 photons in 1 us at 600 Mphotons/s; event model 120 | printed | |
 
 `make crossings` ran the threshold, settle and quench benches at six crossed corners on commit c259097, on the schematic; `doc/crossings.rst` lists every result, failures too.
 
@@ -89,7 +95,7 @@ The post scripts read ngspice's binary raw files through spicelib 1.6.4 (`benche
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
-`.ci/run` on a clean clone of commit 596e245 ran for 4466 s on this 8-core machine and ended SIGNOFF OPEN, about two and a half times the 30-minute aim. The whole front end's rows took 3164 s, its four planted faults 1224 s, and the four block configurations under a minute together. The 200 threshold runs took about 14 s of CPU each in a single-bench run of the same bench; the time of each other bench was not broken out. `make flux` took 836 to 2288 s a rate with five runs at a time (doc/flux.rst), and `make model-tt` about 5 minutes.
+`.ci/run` on a clean clone of commit 2b037ca ran for 2493 s (41.5 minutes) on this 8-core machine, against 4466 s for commit 596e245 and the 30-minute aim, which it still misses (`ci_time` in `signoff/pending`). The whole front end's spec checks took 2325 s, its three planted faults 34 s and the four block configurations about a minute together; the table under Bench times gives every run. signoff starts the benches in the order of their first row, so the 200 threshold runs and the top bench hold the machine before the project's own benches start; the powerup and recharge_hit rows now come first among the project's rows. `make` on a fresh clone of commit 7c84cd6, with Debian's python3 first on PATH and an empty HOME, took 523 s and counted 8. `make flux` took 836 to 2288 s a rate with five runs at a time (doc/flux.rst), and `make model-tt` about 4 minutes.
 
 ## Bench times
 
