@@ -311,8 +311,8 @@ The landed circuit with its four drawn blocks was reviewed by reading its netlis
    * - R15
      - CI took 70 to 97 minutes on 8 cores.
      - high
-     - The transient step caps went from 10 to 50 ps to 0.2 ns (0.5 ns in the power-up benches), without interpolated output, the top bench's clock starts just before its start pulse, the threshold ramp steps 1 mV, and the missing-bleed fault runs on a comparator-alone bench. The figures moved by at most 0.15% at tt (quench, wake, load, settle, recharge_hit and model benches against the run of 596e245), except the hold-off bench, which keeps a 20 ps cap because its figure moved by 17 ps at 0.2 ns. The README gives the time of each bench.
-     - ``README.md``, bench-time table and CI wall time of a clean-clone run
+     - The transient step caps went from 10 to 50 ps to 0.2 ns (0.5 ns in the power-up benches), without interpolated output, the top bench's clock starts just before its start pulse, the threshold ramp steps 1 mV, and the missing-bleed fault runs on a comparator-alone bench. The figures moved by at most 0.15% at tt (quench, wake, load, settle, recharge_hit and model benches against the run of 596e245), except the hold-off bench, which keeps a 20 ps cap because its figure moved by 17 ps at 0.2 ns. The README gives the time of each bench. The clean-clone run of commit 2b037ca took 2493 s against 4466 s before, still above the 30-minute aim.
+     - ``README.md``, bench-time table of the clean-clone run of commit 2b037ca; ``ci_time`` in ``signoff/pending``
    * - R16
      - ``make setup`` stopped at the package install on Debian's own Python.
      - medium
@@ -336,7 +336,7 @@ The amendments for R13 to R16 were reviewed by one reviewer who had no part in t
    * - R17
      - The sense npn array is reverse-biased from emitter to base at or over the kit's 1.0 V minimum BVEBO: up to 1.24 V in sleep (wake bench, ff_hot), 0.997 to 0.998 V while counting at ss_hot and ff_hot, and about 0.17 V more at a crossing of ss, 85 C and VREC at 5.25 V.
      - high
-     - Open. A SENSE clamp was dropped, and a sleep switch on the REF bases was tried (``doc/failures.rst``). The emitter level while counting is set by the divider ratio, which belongs to the sense path's rework.
+     - Open. A SENSE clamp and three switches on the REF bases were drawn, simulated and not kept (``doc/failures.rst``). The emitter level while counting is set by the divider ratio, which belongs to the sense path's rework.
      - rows ``veb_counting``, ``veb_sleep``, ``veb_powerup`` and ``veb_injection``; ``veb_sleep`` and the crossing case (``review_veb_crossing``) stand in ``signoff/pending``
    * - R18
      - At the fast corners VDD33 is the 3.6 V limit itself, so any logic node past its rail fails, and the injection plate may move 0.15 V under a CAT edge.
