@@ -229,6 +229,24 @@ The block bench found no operating point at tt
 Waveforms of the quench bench were read on a wrong time axis
    With a maximum time step on the tran line and ``.options interp``, ngspice 45 wrote a raw file whose time axis stopped at 310 ns and then jumped to the end, and the post script found no second avalanche. The bench now writes every time step.
 
+Benches
+-------
+
+Interpolated waveforms with a 0.2 ns step cap
+   With ``.options interp`` kept and the step cap raised to 0.2 ns above the 20 ps print step, the wake bench at tt wrote PD at 4725 V and CAT at 5042 V between computed points, and the recharge_hit post found a hit at 21.7 ns (single runs, blocks extracted). The benches with a raised cap no longer interpolate their output.
+
+The wake bench stopped counting at its first valid quench
+   Gating the trigger train off at the first PULSE after the release cut the wake bench at tt from 464 s to 145 s of CPU, but the largest hv voltage fell from 3.784 V to 3.682 V, because the recharge cascode's peak came from the avalanches 10 ns apart after the wake-up (wake bench, tt, blocks extracted). That counting case stays in the bench.
+
+A 1 ns step cap stopped the quench bench
+   With the cap at 1 ns the quench bench at tt stopped with 'timestep too small' on a comparator npn during the recharge-struck avalanche, while 0.2 ns gave the figures of the 50 ps bench within 0.15% in 263 s of CPU against 485 s (single runs, tt, blocks extracted). The transient benches use 0.2 ns.
+
+The powerup bench aborted with a 0.5 ns step cap
+   In the clean-clone run of commit 2b037ca the powerup bench stopped with 'timestep too small' on a sense npn at 407 ns at tt (VREC ramping down with VDD33 up) and at 153 ns at ff_cold, where single runs of the same deck on the circuit before the VLOW and logic changes had finished. The bench is back on its 50 ps step, which every earlier run of it had finished on.
+
+The hold-off bench moved 17 ps with a 0.2 ns step cap
+   The ramp of cw_holdoff discharges slowly, so the step grew to the cap and the trip came 17 ps early at tt (4.135 ns against 4.152 ns). The bench keeps a 20 ps cap, which gives 4.151 ns in 12 s of CPU.
+
 Model
 -----
 
