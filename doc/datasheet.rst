@@ -440,7 +440,7 @@ These rows miss their limit or are not done, and each stands in ``signoff/pendin
      - 3.6 V
      - CAT's edge pushes the injection plate past its rail, and the TEST level shifter at ff_cold
    * - Largest hv device voltage over power-up
-     - see ``signoff/pending``
+     - 3.97 V (ff_cold, powerup bench run on its own after the CI run)
      - 3.6 V
      - the KG latch of cw_recharge_gate in the reverse rail order
    * - npn reverse VEB over sleep and wake-up
