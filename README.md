@@ -147,4 +147,4 @@ The powerup runs at tt and ff_cold in the table aborted on the 0.5 ns step cap t
 | `flux/` | the photon-flux configuration (`flux.toml`, outside CI), its decks, runner and post script |
 | `crossings/`, `mk/` | the crossed-corner configuration and runner, make fragments |
 | `tests/` | pytest for the measurements and the rule script, `cases/` with the rule cases, and `faults/` with the planted faults |
-| `doc/` | datasheet, design review, design failures, crossed corners, re-arm sweep, plots |
+| `doc/` | datasheet, design review, design failures, crossed corners, re-arm sweep, plots, the CPU sampler that `make test` runs beside signoff and the generator of the bench-time table (`doc/bench_times.py build/signoff --cpu build/cpu_samples.csv --label RUN`) |
