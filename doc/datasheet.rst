@@ -76,7 +76,7 @@ The SPAD that the benches use is a model with 0.8 pF from cathode to anode, 0.2 
 Ratings and operating conditions
 --------------------------------
 
-Only the operating range below has been simulated, and no rating beyond it is given. Inside the front end every sg13_hv device is meant to see 3.6 V or less between gate, drain and source, 3.6 V or less from gate to bulk where its channel is accumulated, and less than 12 V across any junction to its bulk, and every npn13G2 1.5 V or less from collector to emitter, less than 3.8 V from collector to base and 1.0 V or less of reverse bias from emitter to base. The junction, gate-to-bulk, VCE and VCB limits hold at every corner. The hv limit is still exceeded by logic edges at the fast corners and at power-up, and the reverse VEB in sleep (see Open rows).
+Only the operating range below has been simulated, and no rating beyond it is given. Inside the front end every sg13_hv device is meant to see 3.6 V or less between gate, drain and source, 3.6 V or less from gate to bulk where its channel is accumulated, and less than 12 V across any junction to its bulk, and every npn13G2 1.5 V or less from collector to emitter, less than 3.8 V from collector to base and 1.0 V or less of reverse bias from emitter to base. The junction, gate-to-bulk, VCE and VCB limits hold at every corner. The hv limit is still exceeded by logic edges at the fast corners and at power-up, and the reverse VEB limit in sleep (see Open rows).
 
 .. list-table::
    :header-rows: 1
