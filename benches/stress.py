@@ -218,6 +218,18 @@ def device_stress(waves, found, start=None, stop=None):
     forward-biased junction reads negative; a figure that never comes above
     0 V (no accumulated gate, say) reads 0.
     """
+    counts = {"mos": 0, "npn": 0}
+    for _, model, _ in found:
+        counts["npn" if model == "npn13g2" else "mos"] += 1
+    if counts["mos"] == 0 or counts["npn"] == 0:
+        raise MeasureError(f"found {counts['mos']} MOS and {counts['npn']} npn devices")
+    return worst_voltages(waves, found, substrate(found), start, stop)
+
+
+def worst_voltages(waves, found, sub_node, start=None, stop=None):
+    """Worst of each rated voltage of the listed devices over the window, sub_node being the substrate."""
+    if not found:
+        raise MeasureError("no device to rate")
     time = waves["time"]
     keep = np.ones_like(time, dtype=bool)
     if start is not None:
@@ -226,12 +238,7 @@ def device_stress(waves, found, start=None, stop=None):
         keep &= time <= stop
     if not keep.any():
         raise MeasureError("no points in the stress window")
-    counts = {"mos": 0, "npn": 0}
-    for _, model, _ in found:
-        counts["npn" if model == "npn13g2" else "mos"] += 1
-    if counts["mos"] == 0 or counts["npn"] == 0:
-        raise MeasureError(f"found {counts['mos']} MOS and {counts['npn']} npn devices")
-    sub = np.broadcast_to(node(waves, substrate(found)), time.shape)[keep]
+    sub = np.broadcast_to(node(waves, sub_node), time.shape)[keep]
     worst = {figure: (0.0, "", "", []) for figure in FIGURES}
     worst["vce_max_v"] = (-np.inf, "", "", [])
     for name, model, terminals in found:
