@@ -1,5 +1,5 @@
 recharge block bench: CAT rise through the PMOS stack alone
-xrecharge cat vrec 0 rg kg vmid cw_recharge
+xrecharge cat vrec 0 rg kg vmid vl3 cw_recharge
 vrec_source vrec 0 {vrec}
 
 * cathode: SPAD, bond wire and the rest of the IP load, held at 0 V by
@@ -9,10 +9,13 @@ shold cat 0 hold 0 hold_switch
 vhold hold 0 pwl(0 1 0.5n 1 0.55n 0)
 .model hold_switch sw(vt=0.5 ron=10 roff=1e12)
 
-* VMID from its ladder and capacitors, keeper off
+* VMID and VL3 from their ladder and capacitors, keeper off
 vvmid vmid_src 0 {0.34*vrec}
 rvmid vmid_src vmid 1k
 cvmid vmid 0 20p
+vvl3 vl3_src 0 {0.6*vrec}
+rvl3 vl3_src vl3 1k
+cvl3 vl3 0 2.5p
 vkg kg 0 {vrec}
 
 * RG from the level shifter: VREC down to VMID, 0.2 ns edge through 200 Ohm

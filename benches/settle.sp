@@ -13,8 +13,8 @@ vpd33b pd33b 0 {vdd}
 
 * stacks and their gates, driven as the control drives them
 xquench cat qg vdd33 vss cw_quench
-xrecharge cat vrec vss rg kg vmid cw_recharge
-xrechargegate vrec vdd33 vss rch ken rg kg vmid cw_recharge_gate
+xrecharge cat vrec vss rg kg vmid vl3 cw_recharge
+xrechargegate vrec vdd33 vss rch ken rg kg vmid vl3 cw_recharge_gate
 cspad cat 0 1p
 
 * CAT held at 0 V until REF has settled, then one 3 ns recharge

@@ -15,8 +15,8 @@ vken_source ken_source 0 {vdd}
 rken ken_source ken 200
 
 * keeper and its gate from the real cells, recharge switch held off at VREC
-xrechargegate vrec vdd33 0 rch ken rg_idle kg vmid cw_recharge_gate
-xrecharge cat vrec 0 vrec kg vmid cw_recharge
+xrechargegate vrec vdd33 0 rch ken rg_idle kg vmid vl3 cw_recharge_gate
+xrecharge cat vrec 0 vrec kg vmid vl3 cw_recharge
 
 * Force CAT along a ramp below VREC. The first sweep point leaves CAT free
 * at the level that the keeper holds, and from the second on a 1000 S

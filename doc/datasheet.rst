@@ -354,7 +354,7 @@ Four blocks are drawn, each by a Magic Tcl script in ``layout/`` that places the
      - the stacked hv NMOS as multi-finger devices with a guard ring
    * - cw_recharge
      - 24.7 x 31.6
-     - the stacked hv PMOS as multi-finger devices with a guard ring
+     - the stacked hv PMOS as multi-finger devices with a guard ring, and the RM floor NMOS in a substrate ring of its own
 
 The sizes are the bounding boxes of the GDS that ``make layout`` writes. DRC and LVS are judged by ``signoff run`` on each block's own configuration (``signoff/cw_BLOCK.toml``). In the run named at the top all four blocks were DRC clean (antenna and density rules not run) and LVS matched; cw_comparator and cw_quench ended SIGNOFF PASS, and cw_divider and cw_recharge SIGNOFF OPEN on their block rows, which stand under Open rows. The project's own script ``layout/rules.py`` checks LU.b (a substrate tie within 20 um of every N+ area outside a well) and the spacing beside wide metal on the four GDS; it found no violation of either in that run (rules bench).
 

@@ -378,3 +378,21 @@ The amendments for R13 to R16 were reviewed by one reviewer who had no part in t
      - low
      - Open. VLOW's lag shows in the cascode's VDS, which is judged, but VLOW itself is not printed.
      - ``review_vlow`` in ``signoff/pending``
+
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RM
+     - In a settled sleep RM fell towards 0 V, 4.96 V across the recharge switch at tt.
+     - high
+     - An NMOS from VREC, gate on VL3, holds RM at VL3 less a threshold.
+     - sleep bench, rows ``stress_sleep_settled``, ``stress_stack_sleep``, ``stress_sleep_release``

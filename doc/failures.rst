@@ -102,6 +102,9 @@ Hold-off foot pushed to -0.47 V
 Cycle latch kicks of -0.30 V
    While a PMOS of the CYC and CYCB NOR latch is on, its channel couples the edge of its drain into its gate, so the fast CYC fall took CYCB to -0.30 V and the CYCB fall took CYC to -0.22 V (quench bench, ff_cold). The 12 um latch PMOS are 6 um, the CYC pull-up 2 um, the CYC hold 4 um and the CYC clear device 2 um. A 2 um CYC pull-up alone left CYC at -0.43 V and a 1 um CYC hold at -0.44 V (shortened copy of the quench bench, ff_cold).
 
+RM fell towards 0 V in sleep
+   In sleep QG holds CAT at 0 V and RG and KG sit at VREC, so the recharge cascode cuts off once RM falls to VMID plus a threshold, and leakage then carries RM towards 0 V. Started from the sleep operating point, RM sat at 0.040 V at tt, which put 4.96 V across the recharge switch and keeper, and 5.01 V until the first recharge after the release (sleep deck started with the rails up, circuit of commit 4721a23, blocks extracted). After 10 us of sleep from power-up RM was still falling by 7.9 mV (tt) and 8.4 mV (ss_cold) in 200 ns (sleep bench, same circuit). The wake bench sleeps for 40 and 250 ns only, so it never showed this. A 1 um by 1 um hv NMOS from VREC to RM with its gate on VL3 (0.6 VREC) now holds RM at VL3 less a threshold. RM settles at 1.88 V (ss_cold) to 2.20 V (ff_cold), the switch and keeper see 3.13 V or less, and the recharge stack 3.51 V or less from the sleep to the end of the first recharge (sleep bench, blocks extracted).
+
 Logic edges still cross the rails by up to 0.23 V at 3.6 V
    After the fixes above the largest excursion of a logic node in the quench and wake benches at ff_cold is 0.23 V (DT above VDD33, where the clear gate's DT device couples the CLRB edge in through its channel), and about a dozen nodes pass a rail by 0.15 to 0.19 V. These are the ordinary kicks of a CMOS gate whose input swings in 50 to 100 ps through the gate-drain capacitance of the hv devices into an output of 30 to 80 fF. At VDD33 of 3.6 V the supply path leaves about 3 mV between a node and the kit's 3.6 V, so a gate-level fix would need node capacitances about fifty times the coupling capacitance or edges several nanoseconds long, which the reaction and dead-time budgets do not allow. The logic devices then see 3.83 V at ff_cold (quench and wake benches, schematic logic), against 3.51 V at tt. Meeting the rating at the fast corners needs a logic rail that follows VDD33 up to about 3.3 V and stops there, with the level shifting into cw_recharge_gate, cw_comparator and cw_bias checked for a high level 0.3 V below VDD33. A diode or resistor drop cannot give such a rail, because it either costs 0.6 V at 3.0 V or moves with the logic current, so the rail needs a temperature-stable reference that the cells do not have. It was not drawn or simulated.
 
@@ -243,6 +246,12 @@ A 1 ns step cap stopped the quench bench
 
 The powerup bench aborted with a 0.5 ns step cap
    In the clean-clone run of commit 2b037ca the powerup bench stopped with 'timestep too small' on a sense npn at 407 ns at tt (VREC ramping down with VDD33 up) and at 153 ns at ff_cold, where single runs of the same deck on the circuit before the VLOW and logic changes had finished. The bench is back on its 50 ps step, which every earlier run of it had finished on.
+
+The sleep bench had no operating point at ff_cold
+   Started with the rails up and PD high, so that the operating point would be the settled sleep, the sleep bench at ff_cold stopped before its first step: the HICUM temperature function received NaN, and gmin stepping, source stepping and the transient operating point (also with a 1 us supply ramp) all failed, on the circuit before and after the RM floor (blocks extracted). The bench now powers up in sleep and sleeps for 10 us, which RM needs at ss_cold.
+
+The sleep bench aborted with 5 ns steps through the wake-up
+   Steps of up to 5 ns carry the 10 us of sleep in 109 s of CPU at ss_cold, against 1000 s with the 0.2 ns cap, and moved the figures by 0.9 mV at most. Kept through the wake-up, they stopped the run at tt with 'timestep too small' on a comparator npn 75 ns after the release, as did 2 ns steps after a 1 us sleep. From 10 ns before the release a pulse source on a node of its own now holds the step to 0.2 ns (sleep bench, tt and ss_cold, blocks extracted).
 
 The hold-off bench moved 17 ps with a 0.2 ns step cap
    The ramp of cw_holdoff discharges slowly, so the step grew to the cap and the trip came 17 ps early at tt (4.135 ns against 4.152 ns). The bench keeps a 20 ps cap, which gives 4.151 ns in 12 s of CPU.

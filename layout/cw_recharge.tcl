@@ -24,7 +24,8 @@ load cw_recharge -silent
 snap internal
 
 # switch: 90 um in 10 fingers; keeper: 32 um in 4 fingers; both with
-# their bulk on VREC. Cascode: 100 um in 10 fingers, bulk on RM.
+# their bulk on VREC. Cascode: 100 um in 10 fingers, bulk on RM. RM floor:
+# 1 um by 1 um NMOS, bulk on the substrate.
 set switch_w 9
 set switch_nf 10
 set keeper_w 8
@@ -61,6 +62,23 @@ via via3 $rm_x $rm_low
 via via3 $rm_x $rm_high
 rect metal4 [expr {$rm_x - 0.3}] [expr {$rm_low - 0.3}] [expr {$rm_x + 0.3}] [expr {$rm_high + 0.3}]
 
+# RM floor: a small NMOS beside the cascode in its own substrate ring,
+# source on the upper RM bar, drain down to the VREC bar on Metal4
+set floor_x [expr {$keeper_x + 0.14}]
+set floor_y [expr {$rm_high - 1.55}]
+gen xfloor $floor_x $floor_y sg13g2::sg13_hv_nmos xfloor w 1 l 1 nf 1 m 1 \
+    guard 1 full_metal 1 conn_gates 1 topc 1 botc 1 viagate 0 glc 1 grc 1 gtc 1 gbc 1
+set floor_source [expr {$floor_x + 0.97}]
+set floor_drain [expr {$floor_x + 2.35}]
+set floor_vrec_x [strip $keeper_x 2]
+via via2 $floor_source $rm_high
+rect metal3 [expr {$switch_right + 2.0}] [expr {$rm_high - 0.25}] [expr {$floor_source + 0.15}] [expr {$rm_high + 0.25}]
+via via2 $floor_drain $rm_high
+rect metal3 [expr {$floor_drain - 0.15}] [expr {$rm_high - 0.25}] [expr {$floor_vrec_x + 0.3}] [expr {$rm_high + 0.25}]
+via via3 $floor_vrec_x $rm_high
+via via3 $floor_vrec_x $vrec_y
+vwire metal4 $floor_vrec_x [expr {$vrec_y - 0.3}] [expr {$rm_high + 0.3}] 0.6
+
 # CAT: cascode drains
 set cat_y [expr {$cascode_y + $cascode_w + 0.5}]
 tap 0 $cascode_nf 0 $cat_y
@@ -78,6 +96,7 @@ pin RG metal1 2.0 1.06 4.0 1.22
 pin KG metal1 [expr {$keeper_x + 1.5}] 1.06 [expr {$keeper_x + 3.0}] 1.22
 pin VMID metal1 2.0 [expr {$cascode_y + 1.06}] 4.0 [expr {$cascode_y + 1.22}]
 pin VSS metal1 -3.1 -3.1 -2.3 -2.3
+pin VL3 metal1 [expr {$floor_x + 1.2}] [expr {$floor_y + 2.19}] [expr {$floor_x + 2.1}] [expr {$floor_y + 2.35}]
 
 gds write [lindex $argv end]
 quit -noprompt

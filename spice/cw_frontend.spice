@@ -13,8 +13,8 @@ xholdoff VDD33 VSS NBIAS PD33 QG RCH HEND TOUT cw_holdoff
 
 * stacks and their gates
 xquench CAT QG VDD33 VSS cw_quench
-xrecharge CAT VREC VSS RG KG VMID cw_recharge
-xrechargegate VREC VDD33 VSS RCH KEN RG KG VMID cw_recharge_gate
+xrecharge CAT VREC VSS RG KG VMID VL3 cw_recharge
+xrechargegate VREC VDD33 VSS RCH KEN RG KG VMID VL3 cw_recharge_gate
 
 * test injection
 xinject CAT QG TEST33 VDD33 VSS cw_inject

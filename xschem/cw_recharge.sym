@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CAT dir=inout}
 T {CAT} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {KG} -75 74 0 0 0.2 0.2 {}
 L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=VMID dir=in}
 T {VMID} -75 94 0 0 0.2 0.2 {}
-T {@symname} -60 145 0 0 0.2 0.2 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VL3 dir=in}
+T {VL3} -75 114 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=KEN}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=RG}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=KG}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=VMID}
+C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=VL3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {RCH phase chain, 0.1 ns edges into 100 fF} 70 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=RCH1}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 -20 {}
+L 4 80 -20 80 200 {}
+L 4 80 200 -80 200 {}
+L 4 -80 200 -80 -20 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VREC dir=inout}
 T {VREC} -75 -6 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {KG} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=VMID dir=out}
 T {VMID} -75 134 0 0 0.2 0.2 {}
-T {@symname} -60 185 0 0 0.2 0.2 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VL3 dir=out}
+T {VL3} -75 154 0 0 0.2 0.2 {}
+T {@symname} -60 205 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

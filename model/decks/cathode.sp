@@ -14,8 +14,8 @@ rqg qg_source qg 100
 vtest test33 0 0
 
 * every block that touches CAT
-xrechargegate vrec vdd33 0 rch ken rg kg vmid cw_recharge_gate
-xrecharge cat vrec 0 rg kg vmid cw_recharge
+xrechargegate vrec vdd33 0 rch ken rg kg vmid vl3 cw_recharge_gate
+xrecharge cat vrec 0 rg kg vmid vl3 cw_recharge
 xdivider cat vrec 0 vmid sense ref vcb cw_divider
 xquench cat qg vdd33 0 cw_quench
 xinject cat qg test33 vdd33 0 cw_inject

@@ -14,8 +14,8 @@ xholdoff vdd33 0 nbias pd33 qg rch hend tout cw_holdoff
 * stiff source at VREC, so QG sees the quench gate without its Miller step
 xquench cat qg vdd33 0 cw_quench
 xinject cat qg test33 vdd33 0 cw_inject
-xrechargegate vrec vdd33 0 rch ken rg kg vmid cw_recharge_gate
-xrecharge cat vrec 0 rg kg vmid cw_recharge
+xrechargegate vrec vdd33 0 rch ken rg kg vmid vl3 cw_recharge_gate
+xrecharge cat vrec 0 rg kg vmid vl3 cw_recharge
 vcat cat_src 0 {vrec}
 rcat cat_src cat 10
 cpulse pulse 0 20f

@@ -9,8 +9,8 @@ vdd33 vdd33 0 {vdd}
 vrch_source rch_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrch rch_source rch 200
 vken ken 0 0
-xrechargegate vrec vdd33 0 rch ken rg kg vmid cw_recharge_gate
-xrecharge cat stack_rail 0 rg kg vmid cw_recharge
+xrechargegate vrec vdd33 0 rch ken rg kg vmid vl3 cw_recharge_gate
+xrecharge cat stack_rail 0 rg kg vmid vl3 cw_recharge
 
 * cathode: SPAD and the rest of the IP load, held at 0 V by the quench until
 * the recharge starts
