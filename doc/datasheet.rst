@@ -26,7 +26,7 @@ The comparator, the divider, the quench stack and the recharge stack are drawn i
 - schematic: every cell from its schematic;
 - model: the Python model.
 
-Unless another run is named, a figure comes from the clean-clone CI run (``.ci/run``, which calls ``signoff run`` on every configuration in ``signoff/``) of commit 2b037ca.
+Unless another run is named, a figure comes from the clean-clone CI run (``.ci/run``, which calls ``signoff run`` on every configuration in ``signoff/``) of commit 52b04e2.
 
 Pins
 ----
@@ -71,12 +71,12 @@ Pins
      - VDD12
      - one pulse per counted quench, from the QG set event to the start of recharge
 
-The SPAD that the benches use is a model with 0.8 pF from cathode to anode, 0.2 pF from cathode to ground for the bond wire and pads, and 1 kOhm in series with the avalanche. The front end itself adds 0.769 pF at tt and 0.793 pF at ss_hot on CAT at rest (load bench, mixed), within the 0.8 pF that the design allows.
+The SPAD that the benches use is a model with 0.8 pF from cathode to anode, 0.2 pF from cathode to ground for the bond wire and pads, and 1 kOhm in series with the avalanche. The front end itself adds 0.771 pF at tt and 0.795 pF at ss_hot on CAT at rest (load bench, mixed), within the 0.8 pF that the design allows.
 
 Ratings and operating conditions
 --------------------------------
 
-Only the operating range below has been simulated, and no rating beyond it is given. Inside the front end every sg13_hv device is meant to see 3.6 V or less between gate, drain and source, 3.6 V or less from gate to bulk where its channel is accumulated, and less than 12 V across any junction to its bulk, and every npn13G2 1.5 V or less from collector to emitter, less than 3.8 V from collector to base and 1.0 V or less of reverse bias from emitter to base. The junction, gate-to-bulk, VCE and VCB limits hold at every corner. The hv limit is still exceeded by logic edges at the fast corners and at power-up, and the reverse VEB limit in sleep (see Open rows).
+Only the operating range below has been simulated, and no rating beyond it is given. Inside the front end every sg13_hv device is meant to see 3.6 V or less between gate, drain and source, 3.6 V or less from gate to bulk where its channel is accumulated, and less than 12 V across any junction to its bulk, and every npn13G2 1.5 V or less from collector to emitter, less than 3.8 V from collector to base and 1.0 V or less of reverse bias from emitter to base. The junction, gate-to-bulk, VCE and VCB limits hold at every corner. The hv limit is still exceeded by logic edges at the fast corners and at power-up, and the reverse VEB limit in sleep (see Open rows). In sleep, however long it lasts, the recharge switch and keeper carry VREC less RM, the middle node of the recharge stack, which an NMOS from VREC with its gate on VL3 holds at VL3 less a threshold. With RM settled they see 3.13 V or less, and the whole recharge stack 3.51 V or less from the sleep to the end of the first recharge after the release (sleep bench, mixed).
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Power sequence
 
 Bring VDD33 up before VREC, and take VREC down before VDD33, because the quench cascode's gate is on VDD33. Hold PD high until every rail is up. A power-up with PD held low runs as a wake-up only when VDD33 rises within about 0.3 us.
 
-The front end also survives the reverse order. Until VDD33 passes VMID plus a threshold, rhigh pull-ups hold RG and the keeper gate KG at VREC, so CAT stays near 0 V and the quench cascode sees 0.34 V or less (powerup bench, mixed). The largest npn VCE over both orders is 1.37 V (ss_cold).
+The front end also survives the reverse order. Until VDD33 passes VMID plus a threshold, rhigh pull-ups hold RG and the keeper gate KG at VREC, so CAT stays at 0.50 V or less and the quench cascode sees 0.74 V or less (ss_cold) over the 100 ns for which the powerup bench holds VREC up without VDD33 (mixed). The largest npn VCE over both orders is 1.37 V (ss_cold).
 
 After power-up the REF ladder must settle before the threshold is valid. The time from power-up to ready, with REF within 1 mV of its final value, is printed by the quench bench as ``ready_ns``. It is 272 ns at tt and 367 ns at ss_cold (quench bench, mixed). Avalanches that arrive before that meet a threshold that is still moving.
 
@@ -165,6 +165,8 @@ Sleep and wake-up
 
 Drive PD high between laser shots. PD high forces QG high, so CAT is held at 0 V and the SPAD sits at zero excess bias and cannot fire. RCH, ARM and the keeper are off, DETB is held high, and the bias, the comparator and the control draw only leakage from VDD33 and VDD12. The REF ladder and its replica stay on from VREC, so REF needs no settling time at wake-up.
 
+In sleep the recharge cascode cuts off, and a small NMOS from VREC with its gate on VL3 (0.6 VREC) holds the stack's middle node RM at VL3 less a threshold, so the recharge switch, the keeper and the cascode stay within their 3.6 V rating however long the sleep lasts. RM settles from above. After a power-up in sleep it took about 5 us at ss_cold and 1 to 2 us at the other corners (runs of the sleep bench's deck held asleep for 20 us, mixed).
+
 When you release PD, a wake timer on rppd and cap_cmim keeps QG high until the bias and the comparator have settled. QG then falls, the first recharge runs, and the first re-arm with DETB high sets ARMED. That cycle is not counted.
 
 .. list-table::
@@ -182,12 +184,12 @@ When you release PD, a wake timer on rppd and cap_cmim keeps QG high until the b
      - wake, mixed
    * - Sleep current into VDD33 and VDD12
      -
-     - 1.20 uA (ff_hot)
+     - 1.21 uA (ff_hot)
      - 5 uA at ff_hot
      - wake, mixed
    * - VREC current in sleep
-     - 206 uA
-     - 327 uA (ff_hot)
+     - 213 uA
+     - 340 uA (ff_hot)
      -
      - wake, mixed
    * - PULSEs over sleep entry, sleep and wake-up
@@ -195,6 +197,21 @@ When you release PD, a wake timer on rppd and cap_cmim keeps QG high until the b
      - 0
      - 0
      - wake, mixed
+   * - RM in a settled sleep
+     - 2.05 V
+     - 1.88 V (ss_cold) to 2.20 V (ff_cold)
+     -
+     - sleep, mixed
+   * - Largest hv device voltage of the recharge stack, settled sleep to the end of the first recharge
+     - 3.37 V
+     - 3.51 V (ff_cold)
+     - 3.6 V
+     - sleep, mixed
+   * - Largest hv device voltage of the whole front end in a settled sleep
+     - 3.30 V
+     - 3.60 V (ff_hot and ff_cold, the VDD33 rail)
+     - 3.6 V
+     - sleep, mixed
 
 The sleep currents include the 1e10 Ohm node shunts of the simulator options, which add a few hundred nanoamperes.
 
@@ -226,7 +243,7 @@ Electrical characteristics
      - quench, mixed
    * - Threshold offset at the cathode, mean and 3 sigma of 40 samples
      -
-     - -24.2 mV (ff_hot) to 25.8 mV (ss_hot), every one of the 200 runs converged
+     - -27.3 mV (ff_hot) to 26.7 mV (ss_hot), every one of the 200 runs converged
      - 30 mV
      - threshold, mixed
    * - Power from all rails at 40 Mcounts/s
@@ -431,16 +448,20 @@ These rows miss their limit or are not done, and each stands in ``signoff/pendin
      - 3.84 V (ff_hot)
      - 3.6 V
      - logic edges in cw_control and cw_recharge_gate pass VDD33, which is itself 3.6 V at the fast corners, by up to 0.23 V
-   * - Largest hv device voltage over sleep and wake-up
+   * - Largest hv device voltage over the wake bench's short sleeps and wake-ups
      - 3.86 V (ff_hot)
      - 3.6 V
      - the same logic edges
+   * - Largest hv device voltage from PD release, out of a settled sleep, to the end of the first recharge
+     - 3.83 V (ff_cold)
+     - 3.6 V
+     - the same logic edges; the recharge stack itself stays at 3.51 V or less
    * - Largest hv device voltage over the TEST injections
      - 4.08 V (ff_hot)
      - 3.6 V
      - CAT's edge pushes the injection plate past its rail, and the TEST level shifter at ff_cold
    * - Largest hv device voltage over power-up
-     - 3.97 V (ff_cold, powerup bench run on its own after the CI run)
+     - 3.97 V (ff_cold)
      - 3.6 V
      - the KG latch of cw_recharge_gate in the reverse rail order
    * - npn reverse VEB over sleep and wake-up

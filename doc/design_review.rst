@@ -342,7 +342,7 @@ The amendments for R13 to R16 were reviewed by one reviewer who had no part in t
      - At the fast corners VDD33 is the 3.6 V limit itself, so any logic node past its rail fails, and the injection plate may move 0.15 V under a CAT edge.
      - high
      - Node by node the excursions fell from up to 0.58 V to 0.23 V (``doc/failures.rst``). A logic rail below VDD33 is the remaining fix and was not drawn.
-     - rows ``stress_counting``, ``stress_sleep``, ``powerup_stress`` and ``stress_injection``, open at the fast corners
+     - rows ``stress_counting``, ``stress_sleep``, ``stress_sleep_release``, ``powerup_stress`` and ``stress_injection``, open at the fast corners
    * - R19
      - The top bench, the only one with TEST injections, was not judged for device ratings.
      - medium

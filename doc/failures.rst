@@ -103,7 +103,7 @@ Cycle latch kicks of -0.30 V
    While a PMOS of the CYC and CYCB NOR latch is on, its channel couples the edge of its drain into its gate, so the fast CYC fall took CYCB to -0.30 V and the CYCB fall took CYC to -0.22 V (quench bench, ff_cold). The 12 um latch PMOS are 6 um, the CYC pull-up 2 um, the CYC hold 4 um and the CYC clear device 2 um. A 2 um CYC pull-up alone left CYC at -0.43 V and a 1 um CYC hold at -0.44 V (shortened copy of the quench bench, ff_cold).
 
 RM fell towards 0 V in sleep
-   In sleep QG holds CAT at 0 V and RG and KG sit at VREC, so the recharge cascode cuts off once RM falls to VMID plus a threshold, and leakage then carries RM towards 0 V. Started from the sleep operating point, RM sat at 0.040 V at tt, which put 4.96 V across the recharge switch and keeper, and 5.01 V until the first recharge after the release (sleep deck started with the rails up, circuit of commit 4721a23, blocks extracted). After 10 us of sleep from power-up RM was still falling by 7.9 mV (tt) and 8.4 mV (ss_cold) in 200 ns (sleep bench, same circuit). The wake bench sleeps for 40 and 250 ns only, so it never showed this. A 1 um by 1 um hv NMOS from VREC to RM with its gate on VL3 (0.6 VREC) now holds RM at VL3 less a threshold. RM settles at 1.88 V (ss_cold) to 2.20 V (ff_cold), the switch and keeper see 3.13 V or less, and the recharge stack 3.51 V or less from the sleep to the end of the first recharge (sleep bench, blocks extracted).
+   In sleep QG holds CAT at 0 V and RG and KG sit at VREC, so the recharge cascode cuts off once RM falls to VMID plus a threshold, and leakage then carries RM towards 0 V. Started from the sleep operating point, RM sat at 0.040 V at tt, which put 4.96 V across the recharge switch and keeper, and 5.01 V until the first recharge after the release (sleep deck started with the rails up, circuit of commit 4721a23, blocks extracted). After 10 us of sleep from power-up RM was still falling by 7.9 mV (tt) and 8.4 mV (ss_cold) in 200 ns (sleep bench, same circuit). The wake bench sleeps for 40 and 250 ns only, so it never showed this. A 1 um by 1 um hv NMOS from VREC to RM with its gate on VL3 (0.6 VREC) now holds RM at VL3 less a threshold. RM settles at 1.88 V (ss_cold) to 2.20 V (ff_cold), the switch and keeper see 3.13 V or less, and the recharge stack 3.51 V or less from the sleep to the end of the first recharge (sleep bench, clean-clone run of commit 52b04e2, blocks extracted).
 
 Logic edges still cross the rails by up to 0.23 V at 3.6 V
    After the fixes above the largest excursion of a logic node in the quench and wake benches at ff_cold is 0.23 V (DT above VDD33, where the clear gate's DT device couples the CLRB edge in through its channel), and about a dozen nodes pass a rail by 0.15 to 0.19 V. These are the ordinary kicks of a CMOS gate whose input swings in 50 to 100 ps through the gate-drain capacitance of the hv devices into an output of 30 to 80 fF. At VDD33 of 3.6 V the supply path leaves about 3 mV between a node and the kit's 3.6 V, so a gate-level fix would need node capacitances about fifty times the coupling capacitance or edges several nanoseconds long, which the reaction and dead-time budgets do not allow. The logic devices then see 3.83 V at ff_cold (quench and wake benches, schematic logic), against 3.51 V at tt. Meeting the rating at the fast corners needs a logic rail that follows VDD33 up to about 3.3 V and stops there, with the level shifting into cw_recharge_gate, cw_comparator and cw_bias checked for a high level 0.3 V below VDD33. A diode or resistor drop cannot give such a rail, because it either costs 0.6 V at 3.0 V or moves with the logic current, so the rail needs a temperature-stable reference that the cells do not have. It was not drawn or simulated.
