@@ -49,19 +49,14 @@ def figures(waves, found):
         raise MeasureError(f"RM moves {drift * 1e3:.2f} mV in sleep, so the sleep state has not settled")
 
     # the whole front end asleep and waking, then the recharge stack alone
+    # (worst_voltages fails when no device lies under STACK)
     stack = [device for device in found if device[0].startswith(STACK)]
-    if not stack:
-        raise MeasureError(f"no device under {STACK}")
     worst = {
         "hv_sleep_v": stress.device_stress(waves, found, None, awake),
         "hv_release_v": stress.device_stress(waves, found, awake, stop),
         "stack_hv_max_v": stress.worst_voltages(waves, stack, stress.substrate(found), None, stop),
     }
-    results = {}
-    for name, figures_found in worst.items():
-        volts, device, pair, nodes = figures_found["hv_max_v"]
-        print(f"{name} {volts:.4g} V: {device} ({' '.join(nodes)}), {pair}", flush=True)
-        results[name] = volts
+    results = stress.report({name: figures_found["hv_max_v"] for name, figures_found in worst.items()})
     results["rm_sleep_v"] = float(rm[-1])
     results["first_recharge_ns"] = (rch_start - release) * 1e9
     return results

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+import measure
 from measure import MeasureError
 
 # terminal order that this module reads, checked against the kit's cards
@@ -231,13 +232,7 @@ def worst_voltages(waves, found, sub_node, start=None, stop=None):
     if not found:
         raise MeasureError("no device to rate")
     time = waves["time"]
-    keep = np.ones_like(time, dtype=bool)
-    if start is not None:
-        keep &= time >= start
-    if stop is not None:
-        keep &= time <= stop
-    if not keep.any():
-        raise MeasureError("no points in the stress window")
+    keep = measure.window(time, start, stop)
     sub = np.broadcast_to(node(waves, sub_node), time.shape)[keep]
     worst = {figure: (0.0, "", "", []) for figure in FIGURES}
     worst["vce_max_v"] = (-np.inf, "", "", [])
