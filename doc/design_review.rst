@@ -379,6 +379,46 @@ The amendments for R13 to R16 were reviewed by one reviewer who had no part in t
      - Open. VLOW's lag shows in the cascode's VDS, which is judged, but VLOW itself is not printed.
      - ``review_vlow`` in ``signoff/pending``
 
+Review of the clocked recharge mode
+-----------------------------------
+
+The plan's clocked recharge mode was reviewed before any of it was built, with hand calculation and a seeded event simulation of the counting law and the loop, and the plan took each fix below. None of the mode is built yet, so each case is covered by its entry in ``signoff/pending``, which names the row, bench or test that the plan gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At 100 Mphotons/s and N = 8 the detected fraction at the top setting (80 MHz) is 0.50, four times the target, so the loop walks to the top and never locks.
+     - high
+     - The plan states the lockable range at the slowest corner (about 29, 12 and 5 Mphotons/s for N = 4, 8 and 16), above which the loop holds the top setting and raises the saturated flag, and the self-timed mode serves higher flux.
+     - ``cell_cw_clockloop`` and ``model_clocked`` in ``signoff/pending`` (not built)
+   * - C2
+     - The first clocked counting law charged the recharge to every period and left out detections in the last hold-off before an edge, so it was wrong by +20% to -34% at 80 MHz.
+     - high
+     - The renewal law p = 1 / (k + exp(-n (k/f - a)) / (1 - exp(-n/f))) with a = t_ho + t_r and k = floor(a f) + 1, inverted numerically, with t_ho and t_r from block runs at each corner.
+     - ``model_clocked`` and ``bench_clocked`` in ``signoff/pending`` (not built)
+   * - C3
+     - With the recharge after a PD release waiting for an RCLK edge, wake-up takes about 209 ns at 10 MHz and 910 ns at 1.25 MHz.
+     - high
+     - The recharge after a PD release is self-timed in both modes, and the loop's period counter starts only once the front end is armed.
+     - ``clocked_mode`` and ``bench_clocked`` in ``signoff/pending`` (not built)
+   * - C4
+     - A dead band of two sigma on the window count lets the loop stop 20 to 25% off 1/N.
+     - medium
+     - Search steps decide against 32 with no band, tracking moves on a band of one setting's worth, and two sigma sets only the lock flag.
+     - ``cell_cw_clockloop`` and ``model_clocked`` in ``signoff/pending`` (not built)
+   * - C5
+     - From the middle setting a loop window takes 8.5 to 51 us, 19 to 112 minutes of CPU at tt, too long for CI.
+     - medium
+     - The loop bench presets the top setting with N = 4 under 3 Mphotons/s, so one window of about 1.6 us must lower the setting, and the acquisition stays with the model.
+     - ``bench_loop`` in ``signoff/pending`` (not built)
+
 Found after landing
 -------------------
 

@@ -18,6 +18,8 @@ cascode-warden is an active quench and recharge front end for one external wire-
                                            cw_bias (rppd-set mirrors, sleep) feeds comparator and holdoff
 ```
 
+Only the self-timed mode is built. The plan's second mode, a clocked recharge with an adaptive clock loop (cw_vcro, cw_dac, cw_clockloop, MODE and RCLK), is not built yet; each of its cells, benches and model parts stands in `signoff/pending`.
+
 ## Results
 
 The figures come from the clean-clone `.ci/run` of commit 52b04e2, the worst of the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold unless a corner is named. cw_comparator, cw_divider, cw_quench and cw_recharge are simulated from their extracted layouts (capacitance only), every other cell from its schematic with estimated wire loads. Rows that miss stand in `signoff/pending`.
